@@ -5,7 +5,7 @@
 #   make test                        the sign-off run: every bench, corner and row
 #   make sim BENCH=noise CORNER=tt   one bench at one corner, while designing
 #   make table                       README's results table from the last sign-off run
-#   make plots                       docs/plots/*.png from the last sign-off run (needs matplotlib)
+#   make plots                       doc/plots/*.png from the last sign-off run (needs matplotlib)
 #   make trim                        regenerate spice/bowref_trim.spice (scripts/gen_trim.py)
 #   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
 

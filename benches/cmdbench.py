@@ -1,20 +1,17 @@
-"""Shared part of bowref's command benches (benches/linres_run.py, benches/noise_run.py).
-
-A command bench runs once per corner (and sample) in $SIGNOFF_DIR. It writes its
-own deck: the kit's res_xhigh_po with a linear body first (benches/
-res_xhigh_po_linear.inc; ngspice keeps the first definition of a subcircuit), then
-$SIGNOFF_HEADER (models, corner, temperature, parameters) and $SIGNOFF_NETLIST (the
-cells), then the bench's own lines. With linear_res, every instance of the kit's
-res_xhigh_po in a copy of the cells' netlist is renamed to bowref_res_xhigh_po_lin
-(benches/res_xhigh_po_linear.inc: the same resistor with a linear body). It runs ngspice in $SIGNOFF_DIR with the same
-init lines as signoff's plain decks, and stops with an error on any failure.
-"""
+# ------------------------------------------------------------------------------
+# cmdbench.py  deck writer and ngspice runner of the command benches
+# ------------------------------------------------------------------------------
+# Each run writes its own deck in $SIGNOFF_DIR: the corner's header, the wrapped
+# pnp and the linear-body resistor, then a copy of the cells' netlist with the
+# kit's pnp_05v5_W3p40L3p40 and res_xhigh_po renamed to those two (ngspice gives
+# the kit's resistor body no tc and no noise; the kit's pnp card ties XTI to IS).
 import os
 import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PNP = r"\bsky130_fd_pr__pnp_05v5_W3p40L3p40\b"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -54,17 +51,20 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000):
     kit's, less its voltage coefficient), for comparing the two."""
     d = env("SIGNOFF_DIR")
     deck = [title, f".include {env('SIGNOFF_HEADER')}"]
-    netlist = env("SIGNOFF_NETLIST")
+    with open(env("SIGNOFF_NETLIST")) as fh:
+        cells = fh.read()
+
+    # pnp with the documented XTI draw
+    if not re.search(PNP, cells):
+        fail("no pnp_05v5_W3p40L3p40 in the cells' netlist")
+    cells = re.sub(PNP, "bowref_pnp_w3p40_mm", cells)
+    deck.append(f".include {ROOT}/benches/pnp_mismatch.inc")
+
     if linear_res:
-        with open(netlist) as fh:
-            cells = fh.read()
         n = len(re.findall(r"\bsky130_fd_pr__res_xhigh_po\b", cells))
         if n == 0:
             fail("no res_xhigh_po in the cells' netlist to make linear")
         cells = re.sub(r"\bsky130_fd_pr__res_xhigh_po\b", "bowref_res_xhigh_po_lin", cells)
-        netlist = os.path.join(d, "cells_linear_res.spice")
-        with open(netlist, "w") as fh:
-            fh.write(cells)
         inc = f"{ROOT}/benches/res_xhigh_po_linear.inc"
         if not tc:
             with open(inc) as fh:
@@ -73,6 +73,9 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000):
             with open(inc, "w") as fh:
                 fh.write(text)
         deck.append(f".include {inc}")
+    netlist = os.path.join(d, "cells_bench.spice")
+    with open(netlist, "w") as fh:
+        fh.write(cells)
     deck.append(f".include {netlist}")
     deck += lines
     deck.append(".end")

@@ -7,7 +7,7 @@ behavioural resistor (its value a function of its own voltage, squared), and
 ngspice (1) drops the model's tc1/tc2, (2) gives it no thermal noise, (3) sends
 Newton iterations out of range ("out of range for ^") at the operating point, and
 (4) stops transients of the whole reference at random with "timestep too small"
-(docs/notes.md has the runs). The linear body is the same resistance at zero bias,
+(doc/notes.md has the runs). The linear body is the same resistance at zero bias,
 with the kit's own tc1, tc2, tnom and mismatch; it converges everywhere. The deck
 is run unchanged otherwise.
 

@@ -1,7 +1,7 @@
 * sky130_fd_pr__res_xhigh_po with a linear body, for the benches of the whole
 * reference (benches/linres_run.py, benches/noise_run.py): ngspice drops the kit's
 * resistor's temperature coefficient and thermal noise, and its behavioural body stops
-* operating points and transients (docs/notes.md, items 6 and 7). The kit's body is a behavioural resistor (its value
+* operating points and transients (doc/notes.md, items 6 and 7). The kit's body is a behavioural resistor (its value
 * depends on v(t1,t2) and v(sub,r1)), and ngspice gives such a resistor neither the
 * model's tc1/tc2 nor noise. Here the body is the same value at zero bias, with the
 * kit's own tc1, tc2 and tnom, so it is linear, temperature-dependent and noisy.

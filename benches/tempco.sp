@@ -1,6 +1,6 @@
 bowref tempco: box-method tempco, -40 to 125 C, after a single-point trim at 27 C
-* The trim: each code k is powered up at 27 C (VREF averaged over 140..150 us) and
-* the code nearest 1.200 V is kept. Then, with that code on the pins, the reference
+* The trim: codes are powered up at 27 C (VREF averaged over 140..150 us) in a
+* search that ends at the code nearest 1.200 V. Then, with that code on the pins, the reference
 * is powered up again at each temperature from -40 to 125 C (15 C steps and 27 C) and
 * VREF read at 140..150 us. benches/tempco_post.py reads the 'temp T vref_v V' lines
 * of run.log and prints tempco_ppm = (max - min) / (VREF(27 C) x 165 C), in ppm/C.
@@ -27,29 +27,67 @@ RT tout tt 1k
 CT tt 0 100p
 .control
 save v(vref)
-option temp=27
-set bestc = 16
-set beste = 1
-let k = 0
-while k < 32
+
+*---- single-point trim at 27 C ------------------------------------------------
+* Code 16 first, then a jump by its error over a nominal 3.5 mV step, then a walk
+* towards 1.200 V until two adjacent codes straddle it; the nearer one is kept.
+* At most 32 power-ups. The temperature is set again after every reset, which
+* re-reads the corner's .temp.
+let k = 16
+let best = 1
+let bestc = 16
+let prevk = -9
+let preverr = 0
+let done = 0
+let n = 0
+while done eq 0
   alterparam tcode = $&k
   reset
-  * reset re-reads the netlist and its .temp (the corner's): the trim is at 27 C
   option temp=27
   tran 0.2u 150u uic
   meas tran vk avg v(vref) from=140u to=150u
   let vmv = vk*1000
   echo "code $&k vref_mv $&vmv"
-  let er = abs(vk - 1.2)
-  if er < $beste
-    set beste = "$&er"
-    set bestc = "$&k"
+  let er = vk - 1.2
+  if abs(er) lt best
+    let best = abs(er)
+    let bestc = k
   end
-  let k = k + 1
+  let n = n + 1
+  let dir = 1
+  if er gt 0
+    let dir = -1
+  end
+  let next = k + dir
+  if n eq 1
+    let next = k - floor(er/0.0035 + 0.5)
+    if next eq k
+      let next = k + dir
+    end
+  end
+  if abs(k - prevk) eq 1
+    if er*preverr le 0
+      let done = 1
+    end
+  end
+  if next lt 0
+    let done = 1
+  end
+  if next gt 31
+    let done = 1
+  end
+  if n ge 32
+    let done = 1
+  end
+  let preverr = er
+  let prevk = k
+  let k = next
   destroy
 end
-echo "trim at 27 C: code $bestc"
-alterparam tcode = $bestc
+echo "trim at 27 C: code $&bestc"
+
+*---- temperature sweep at the trimmed code ------------------------------------
+alterparam tcode = $&bestc
 reset
 foreach tc -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   option temp = $tc
@@ -58,6 +96,6 @@ foreach tc -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   echo "temp $tc vref_v $&vt"
   destroy
 end
-echo "tempco_code = $bestc"
+echo "tempco_code = $&bestc"
 .endc
 .end

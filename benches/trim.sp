@@ -2,7 +2,7 @@ bowref trim: VREF at every code of the TRIM pins at 27 C, and the best code
 * Each code is its own power-up: the pins hold code k from the start of the 10 us
 * supply ramp, and VREF of code k is its average over 140..150 us. (Stepping the code
 * in one transient was tried first: ngspice stops with "timestep too small" at the
-* tree's switching edges; see docs/notes.md.) The deck prints a line
+* tree's switching edges; see doc/notes.md.) The deck prints a line
 * 'code K vref_mv V' for each code; benches/trim_post.py makes the figures: the
 * steps between adjacent codes, the span down (16 - 0) and up (31 - 16), and the
 * error of the code nearest 1.200 V (the single-point trim that the tester makes).

@@ -16,13 +16,13 @@ Rtap(code); an output branch 3I flows through R2 into QC:
 
 The plan's shunt R3 (VREF to VSS) is left out: with the kit's resistor tc restored,
 the bracket's zero-slope voltage is about 1.19 V, below 1.200 V, where a shunt can
-only make the slope worse (docs/notes.md, item 4). Trimming VREF to 1.200 V at 27 C
+only make the slope worse (doc/notes.md, item 4). Trimming VREF to 1.200 V at 27 C
 sets I, and with it the slope.
 
 The kit's res_xhigh_po is simulated with a linear body of the kit's own value, tc
 and mismatch in every bench of the whole reference (benches/linres_run.py):
 ngspice runs the kit's behavioural body with no tc and no thermal noise, and it
-stops operating points and transients of the whole reference (docs/notes.md,
+stops operating points and transients of the whole reference (doc/notes.md,
 items 6 and 7). The tempco row is therefore the silicon view; the own bench
 tempco_notc prints the same trim with the tc zeroed.
 
@@ -136,8 +136,8 @@ message naming the valid ones).
   bowref_logic5, bowref_ls, bowref_tbuf) and the parents. bowref_trim is generated
   by scripts/gen_trim.py (`make trim`).
 - benches/: one deck (or command bench) a row; see signoff/bowref.toml.
-- docs/datasheet.md: the datasheet; docs/plots/: its curves (`make plots`).
+- doc/datasheet.md: the datasheet; doc/plots/: its curves (`make plots`).
 - docs/review.md: the design review table (findings R1 to R10, what shows each).
 - doc/design_review.rst: the cases of the second review that held.
-- docs/notes.md: design failures met, with cause and fix.
+- doc/notes.md: design failures met, with cause and fix.
 - signoff/pending: the one list of what is not met or not built yet.

@@ -56,8 +56,8 @@ high) and ff_hot (5.5 V, 125 C, res and cap low).
 
 ## Plots
 
-- docs/plots/vref_vs_temp.png: VREF against temperature after the 27 C trim, three
+- doc/plots/vref_vs_temp.png: VREF against temperature after the 27 C trim, three
   corners (tempco bench).
-- docs/plots/vref_vs_code.png: VREF against trim code at 27 C (trim bench).
+- doc/plots/vref_vs_code.png: VREF against trim code at 27 C (trim bench).
 
 Both are drawn by scripts/plots.py (`make plots`) from the logs of the sign-off run named in README.md's results table.
