@@ -12,5 +12,5 @@ XAMP VDD VSS TA TOPA G IBN EN_B bowref_amp
 XTRIM XB TOPB T VREF QCE VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VSS bowref_trim
 XSU VDD VSS G GC ISU EN_B RUN bowref_startup
 * test buffer off: S2..S0 = 0, SB2..SB0 = 1, BEN = 0
-XTBUF VDD VSS VBE TOPA TOPB TOUT VSS VSS VSS VDD VDD VDD VSS bowref_tbuf
+XTBUF VDD VSS VBE TOPA TOPB TOUT TOUT VSS VSS VSS VDD VDD VDD VSS bowref_tbuf
 .ends bowref_acpath

@@ -27,7 +27,7 @@ BSB0 sb0 0 v=v(vdd)*(1-v(c0))
 BSB1 sb1 0 v=v(vdd)*(1-v(c1))
 BSB2 sb2 0 v=v(vdd)*(1-v(c2))
 BEN ben 0 v=v(vdd)*v(ce)
-XDUT vdd 0 vbe topa topb tout s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
+XDUT vdd 0 vbe topa topb tout tout s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
 * tester load: 1 kOhm + 100 pF, with an ammeter
 VSNS tout tl 0
 RT tl tc 1k

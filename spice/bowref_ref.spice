@@ -17,5 +17,5 @@ XLS3 VDD VDDL VSS C3 H3 HB3 bowref_ls
 XLS2 VDD VDDL VSS C2 H2 HB2 bowref_ls
 XLS1 VDD VDDL VSS C1 H1 HB1 bowref_ls
 XLS0 VDD VDDL VSS C0 H0 HB0 bowref_ls
-XTBUF VDD VSS VBE TOPA TOPB TOUT S2 S1 S0 SB2 SB1 SB0 BEN bowref_tbuf
+XTBUF VDD VSS VBE TOPA TOPB TOUT TOUT S2 S1 S0 SB2 SB1 SB0 BEN bowref_tbuf
 .ends bowref_ref
