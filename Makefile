@@ -2,7 +2,7 @@
 # The sign-off command `signoff` is a tool this project needs (see README.md).
 #
 #   make typical                     the reference simulated at the typical corner (trim sweep)
-#   make test                        the sign-off run: every bench, corner and row
+#   make test                        the measurement scripts' tests, then the sign-off run
 #   make sim BENCH=noise CORNER=tt   one bench at one corner, while designing
 #   make table                       README's results table from the last sign-off run
 #   make plots                       docs/plots/*.png from the last sign-off run (needs matplotlib)
@@ -21,6 +21,7 @@ typical:
 	signoff sim $(CONFIG) trim --corner tt
 
 test:
+	python3 tests/test_measure.py
 	signoff run $(CONFIG)
 
 check-args:
