@@ -2,7 +2,7 @@
 # The sign-off command `signoff` is a tool this project needs (see README.md).
 #
 #   make typical                     the reference simulated at the typical corner (trim sweep)
-#   make test                        the sign-off run: every bench, corner and row
+#   make test                        the measurement scripts' tests, then the sign-off run
 #   make sim BENCH=noise CORNER=tt   one bench at one corner, while designing
 #   make table                       README's results table from the last sign-off run
 #   make plots                       doc/plots/*.png from the last sign-off run (needs matplotlib)
@@ -10,7 +10,7 @@
 #   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject
+BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
@@ -21,6 +21,7 @@ typical:
 	signoff sim $(CONFIG) trim --corner tt
 
 test:
+	python3 tests/test_measure.py
 	signoff run $(CONFIG)
 
 check-args:
