@@ -8,6 +8,7 @@
 #   make plots                       doc/plots/*.png from the last sign-off run (needs matplotlib)
 #   make trim                        regenerate spice/bowref_trim.spice (scripts/gen_trim.py)
 #   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
+#   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
 
 CONFIG  := signoff/bowref.toml
 BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop
@@ -15,7 +16,7 @@ CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical test sim table plots trim logic5 check-args
+.PHONY: typical test sim table plots trim logic5 check-args tempco-mc
 
 typical:
 	signoff sim $(CONFIG) trim --corner tt
@@ -42,3 +43,9 @@ trim:
 
 logic5:
 	python3 scripts/gen_logic5.py
+
+MC_RUN := signoff sim $(CONFIG) tempco --corner tt --samples 50 --out build/tempco-mc
+
+tempco-mc:
+	$(MC_RUN)
+	python3 scripts/record_mc.py build/tempco-mc/spec/values.csv "$(MC_RUN)"

@@ -192,3 +192,50 @@ def noise_summary(total, parts):
         "unaccounted_pct": abs(total - rss) / total * 100,
         "top": sorted(finite, key=lambda k: -parts[k])[:5],
     }
+
+
+#---- mismatch samples ----------------------------------------------------------
+
+SAMPLE_WHERE = re.compile(r".* sample (\d+)$")
+
+
+def read_samples(lines, row):
+    """{sample: value} of one row in a sign-off run's values.csv."""
+    header = lines[0].split(",") if lines else []
+    if header[:3] != ["row", "where", "value"]:
+        raise MeasureError("values.csv has no 'row,where,value' header")
+    samples = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise MeasureError(f"garbled line: '{line.strip()}'")
+        if fields[0] != row:
+            continue
+        m = SAMPLE_WHERE.match(fields[1])
+        if not m:
+            continue
+        n = int(m.group(1))
+        if n in samples:
+            raise MeasureError(f"sample {n} appears twice")
+        samples[n] = number(fields[2], f"'{line.strip()}'")
+    if len(samples) < 2:
+        raise MeasureError(f"fewer than two samples of row {row}")
+    return samples
+
+
+def sample_summary(samples, limit):
+    """Count, mean, sigma (n - 1), the greatest value and its sample, and how
+    many samples exceed the limit."""
+    values = list(samples.values())
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in values) / (n - 1))
+    worst = max(samples, key=lambda k: samples[k])
+    return {
+        "count": n,
+        "mean": mean,
+        "sigma": sigma,
+        "worst": samples[worst],
+        "worst_sample": worst,
+        "over": sum(1 for x in values if x > limit),
+    }

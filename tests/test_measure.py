@@ -289,5 +289,40 @@ class NoiseLog(unittest.TestCase):
             self.summary(lines)
 
 
+
+#---- mismatch samples ----------------------------------------------------------
+
+class Samples(unittest.TestCase):
+
+    def summary(self, lines):
+        return measure.sample_summary(measure.read_samples(lines, "tempco_mismatch"), 50)
+
+    def test_known_summary(self):
+        # 20, 60, 40, 30: mean 37.5, sigma (n - 1) 17.078, worst 60 in sample 2
+        s = self.summary(case("samples_values.csv.txt"))
+        self.assertEqual(s["count"], 4)
+        self.assertAlmostEqual(s["mean"], 37.5, places=6)
+        self.assertAlmostEqual(s["sigma"], 17.0782513, places=6)
+        self.assertEqual((s["worst"], s["worst_sample"], s["over"]), (60.0, 2, 1))
+
+    def test_worst_in_either_order(self):
+        lines = case("samples_values.csv.txt")
+        flipped = [lines[0]] + lines[1:][::-1]
+        self.assertEqual(self.summary(lines), self.summary(flipped))
+
+    def test_other_rows_are_not_samples(self):
+        s = measure.read_samples(case("samples_values.csv.txt"), "tempco_mismatch")
+        self.assertEqual(sorted(s), [1, 2, 3, 4])
+
+    def test_garbled_or_missing_input_fails(self):
+        lines = case("samples_values.csv.txt")
+        for bad in ([], lines[1:], lines + ["tempco_mismatch,tt sample 2,61.0,ppm/C,schematic"],
+                    replace(lines, lines[2], "tempco_mismatch,tt sample 1,abc,ppm/C,schematic"),
+                    replace(lines, lines[2], "tempco_mismatch"),
+                    lines[:3]):
+            with self.subTest(bad=bad[:3]):
+                with self.assertRaises(MeasureError):
+                    self.summary(bad)
+
 if __name__ == "__main__":
     unittest.main()
