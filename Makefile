@@ -2,7 +2,9 @@
 # The sign-off command `signoff` is a tool this project needs (see README.md).
 #
 #   make typical                     the reference simulated at the typical corner (trim sweep)
-#   make test                        the sign-off run: every bench, corner and row
+#   make layout                      build/layout/bowref_core.gds from layout/core.py (Magic)
+#   make layout-png                  doc/bowref_core_layout.png from the built layout (KLayout)
+#   make test                        the layout, then the sign-off runs: the core, then every bench
 #   make sim BENCH=noise CORNER=tt   one bench at one corner, while designing
 #   make table                       README's results table from the last sign-off run
 #   make plots                       docs/plots/*.png from the last sign-off run (needs matplotlib)
@@ -15,19 +17,29 @@ CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical test sim table plots trim logic5 check-args
+.PHONY: typical layout layout-png test sim table plots trim logic5 check-args
 
-typical:
+typical: layout
 	signoff sim $(CONFIG) trim --corner tt
 
-test:
+PYTHON_EXE ?= python3
+
+layout:
+	python3 layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/bowref_core.gds doc/bowref_core_layout.png 900
+
+# the core first: a failed core stops make, so its verdict is the last one printed
+test: layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 check-args:
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "make sim: unknown bench '$(BENCH)'; benches: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: unknown corner '$(CORNER)'; corners: $(CORNERS)" >&2; exit 2;; esac
 
-sim: check-args
+sim: check-args layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 table:
