@@ -235,7 +235,6 @@ def stack_rows(lay, frame, rows, x_of, y):
         lay.bands.append((frame, lower, y_dev - BAND_GAP, -TRACK_PITCH))
         lay.bands.append((frame, upper, top + BAND_GAP, TRACK_PITCH))
         y = top + BAND_GAP + (n_upper - 1) * TRACK_PITCH + ROW_GAP
-    return y
 
 
 def pnp_array(lay):
