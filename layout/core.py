@@ -16,15 +16,15 @@ PORTS = "VDD VSS G GC TOPA TOPB XB VBE VREF QCE IBN ISU EN_B".split()
 #---- pnp array: which unit sits where (top row first, D a dummy) -------------
 
 PNP_GRID = """
-    D   D   D   D   D   D   D   D   D
-    D   B1  B1  B1  D   B2  B2  B2  D
-    D   B1  A1  B1  D   B2  A2  B2  D
-    D   B1  B1  B1  D   B2  B2  B2  D
-    D   D   QC  QC  D   QC  QC  D   D
-    D   B3  B3  B3  D   B4  B4  B4  D
-    D   B3  A3  B3  D   B4  A4  B4  D
-    D   B3  B3  B3  D   B4  B4  B4  D
-    D   D   D   D   D   D   D   D   D
+    D   D   D   D   D   D   D   D   D   D   D   D   D   D   D
+    D   B1  B1  B1  B1  B1  B1  D   B2  B2  B2  B2  B2  B2  D
+    D   B1  A1  B1  B1  A1  B1  D   B2  A2  B2  B2  A2  B2  D
+    D   B1  B1  B1  B1  B1  B1  D   B2  B2  B2  B2  B2  B2  D
+    D   D   D   D   D   QC  QC  D   QC  QC  D   D   D   D   D
+    D   B3  B3  B3  B3  B3  B3  D   B4  B4  B4  B4  B4  B4  D
+    D   B3  A3  B3  B3  A3  B3  D   B4  A4  B4  B4  A4  B4  D
+    D   B3  B3  B3  B3  B3  B3  D   B4  B4  B4  B4  B4  B4  D
+    D   D   D   D   D   D   D   D   D   D   D   D   D   D   D
 """
 
 #---- pnp units: emitter and base --------------------------------------------
