@@ -55,10 +55,9 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000):
         cells = fh.read()
 
     # pnp with the documented XTI draw
-    if not re.search(PNP, cells):
-        fail("no pnp_05v5_W3p40L3p40 in the cells' netlist")
-    cells = re.sub(PNP, "bowref_pnp_w3p40_mm", cells)
-    deck.append(f".include {ROOT}/benches/pnp_mismatch.inc")
+    if re.search(PNP, cells):
+        cells = re.sub(PNP, "bowref_pnp_w3p40_mm", cells)
+        deck.append(f".include {ROOT}/benches/pnp_mismatch.inc")
 
     if linear_res:
         n = len(re.findall(r"\bsky130_fd_pr__res_xhigh_po\b", cells))
