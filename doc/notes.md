@@ -101,3 +101,55 @@ development bench is named).
     `.temp`, which undoes the `option temp=27` set before the loop (seen in the first
     clean-clone CI run: ss_cold trimmed to code 17, VREF 1204.4 mV at 27 C). Fix: the
     temperature is set after every `reset`.
+
+## Mismatch and the stacks
+
+23. **The trimmed tempco spread over mismatch is far over 50 ppm/C** (own row
+    tempco_mismatch, tt, 10 fixed-seed samples: 3 over, worst 251 ppm/C, sigma 72
+    with one stack A unit a level). Cause: the kit's reference card documents an XTI
+    sigma of 0.3 a unit, which benches/pnp_mismatch.inc now draws for every pnp; it
+    tilts a junction's VEB by about +1.5 mV at -40 C and -2.9 mV at 125 C, and a trim
+    at one temperature cannot remove a tilt. Drawing XTI on one group at a time (10
+    samples each) gave stack A 50 ppm/C of sigma, stack B 27, QC 16. Not fixed: more
+    units buy it back only as the square root of their number (two stack A units a
+    level: sigma 50; four a level with 32 B and 8 QC: sigma 27, 3 of 10 still over),
+    so the row stays open (signoff/pending). Note that the kit's combined card, the
+    one the benches load, draws BF and IS for each instance with the same sigmas but
+    ties XTI to the IS draw (5 x (1 + mm_is), sigma 0.011); under that card alone the
+    spread would be about 27 times smaller. The first review read the Monte Carlo as
+    holding no pnp mismatch at all; it held BF and IS.
+24. **The bracket's zero slope sat at 1.189 to 1.191 V, under 1.200 V** (zero_slope_vref,
+    tempco 28.5 to 34.0 ppm/C). Found while trying attempt 2 of item 23: with stack A at
+    two units a level (stack B sixteen, so the area ratio stays 8) the zero slope moved
+    to 1199.1 to 1199.2 mV and the nominal tempco to 6.7 to 8.7 ppm/C at the three
+    corners (tempco, zeroslope; tt, ss_cold, ff_hot). Cause: a stack A unit at 15 uA runs
+    at a density where the kit pnp's base current and injection terms bend its VEB(T)
+    differently from the stack B units at 5 uA; halving stack A's density takes most of
+    that out of TOPA - TOPB. Fix: stack A two units a level, stack B sixteen (80 pnp, 54,870
+    um2 drawn against 50,724).
+
+## Layout (first drawing of the core)
+
+25. **A rebuild drew over the last build**: Magic loaded the top cell that the
+    previous run had saved, and the core's sign-off showed VDD shorted to G, GC and
+    other ports with thousands of DRC errors. Fix: layout/core.py empties build/layout
+    first.
+26. **Via1 enclosure on the generator's stripes** (3,657 Magic via.5a errors): the
+    metal1 stripes are 0.23 um wide, narrower than a via1 with its end enclosure. Fix:
+    a 0.26 x 0.38 um metal1 patch at each via.
+27. **HV n-well spacing** (nwell.8, 35 errors): PMOS guard rings 2.6 um apart left 1.65 um
+    between n-wells against 2 um. Fix: a 3.0 um gap.
+28. **The core row missed on the schematic** when first written as +-5 mV: the stacks
+    sit 1.3 to 1.9 % above 4 kT/q ln 24 (the kit pnp's ideality and stack A's
+    injection). Fix: the row is judged in percent (core_dvbe), with a window around
+    the schematic's figures.
+
+## Test buffer
+
+29. **tbuf_loop read 34.9 deg at ss_cold with TOPB selected.** Cause: Newton, gmin and
+    source stepping all failed, and ngspice silently took an unsettled transient
+    operating point (TOUT 3.396 V against TOPB 3.126 V): the unselected pairs' tail nodes
+    are held by leakage alone. A 300 us transient settles to within 0.4 mV, so a real
+    DC point exists. Fix: the bench sets rshunt = 1e12 (phase margin at tt unchanged to
+    0.001 deg) and checks each operating point (no current in the load capacitors, TOUT
+    within 5 mV of its input, VREF within 0.1 V of 1.2 V), printing no figure otherwise.
