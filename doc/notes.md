@@ -122,10 +122,11 @@ development bench is named).
     tempco 28.5 to 34.0 ppm/C). Found while trying attempt 2 of item 23: with stack A at
     two units a level (stack B sixteen, so the area ratio stays 8) the zero slope moved
     to 1199.1 to 1199.2 mV and the nominal tempco to 6.7 to 8.7 ppm/C at the three
-    corners (tempco, zeroslope; tt, ss_cold, ff_hot). Cause: a stack A unit at 15 uA runs
-    at a density where the kit pnp's base current and injection terms bend its VEB(T)
-    differently from the stack B units at 5 uA; halving stack A's density takes most of
-    that out of TOPA - TOPB. Fix: stack A two units a level, stack B sixteen (80 pnp, 54,870
+    corners (tempco, zeroslope; tt, ss_cold, ff_hot). Cause, as read from the kit's card
+    and not isolated by a run of its own: a stack A unit at 15 uA runs where the card's
+    injection and base-current terms bend its VEB(T) away from a stack B unit's at 5 uA,
+    and the core row's excess over 4 kT/q ln 24 fell from 2.2 to 1.5 % at tt with the
+    change (core_dvbe). Fix: stack A two units a level, stack B sixteen (80 pnp, 54,870
     um2 drawn against 50,724).
 
 ## Layout (first drawing of the core)
