@@ -1,43 +1,48 @@
-bowref_amp open loop: DC gain, unity-gain frequency with Cc, common-mode range, supply current, noise
-* G's DC point is held by a servo on INN with a 1e9 s time constant: closed at DC
-* (G sits at VDD - VSG of a 40/8 unit at 5 uA, where the core holds it), open from 1e-9 Hz.
-* The amplifier has its own supply source (vdda) so amp_idd_ua is its current alone.
+bowref_amp open loop: gain, crossover, offset, common-mode range, supply current, noise
+*-------------------------------------------------------------------------------
+* amp_ol.sp  bowref_amp alone, open loop
+*-------------------------------------------------------------------------------
+* G's DC point is held by a servo on INP with a 1e9 s time constant: closed at DC
+* (G sits at VDD - VSG of a 40/8 unit at 5 uA, where the core holds it), open from
+* 1e-9 Hz. INN stays at the common mode: a servo on INN would also drive the headroom
+* clamps, whose gate is INN, and latch the bench. G carries the mirror gates, 20 pF to VDD. The amplifier has its own supply
+* (vdda), so amp_idd_ua is its current alone; IBN comes from vaux as the core gives it.
+* amp_offset_mv: INN - INP at the servo's balance, the input offset (systematic at
+* nominal, with mismatch in the sampled row).
 .param vcmp = 2.6
 
-vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
-vaux vaux 0 dc {vdd} pwl(0 0 10u {vdd})
-* 5 uA into IBN, as the core's cascoded copy gives it (ramps with the supply)
-iibn vaux ibn dc 5u pwl(0 0 10u 5u)
-* reference for G's operating point: one 40/8 mirror unit at 5 uA
-xpr gref gref vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-iref gref 0 dc 5u pwl(0 0 10u 5u)
-* inputs: INP = vcm + ac; INN = vcm + lowpass(G - gref) (the lowpass keeps the servo's noise out)
-vcm vcm 0 dc {vcmp}
-vinp inp vcm dc 0 ac 1
-rsv g f 1e9
-csv f 0 1
-rsr gref fr 1e9
-csr fr 0 1
-einn inn vcm f fr 1
-ven en_b 0 dc 0
-* G's load: the mirror gates, 9 pF
-cg g 0 9p
+vdda  vdda 0 dc {vdd} pwl(0 0 10u {vdd})
+vaux  vaux 0 dc {vdd} pwl(0 0 10u {vdd})
+iibn  vaux ibn dc 5u pwl(0 0 10u 5u)
 
-xamp vdda 0 inp inn g ibn en_b bowref_amp
+*---- G's operating point: one 40/8 mirror unit at 5 uA -------------------------
+xpr   gref gref vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+iref  gref 0 dc 5u pwl(0 0 10u 5u)
+
+*---- inputs: INN = vcm, INP = vcm - lowpass(G - gref) + ac ------------------------
+vcm   vcm  0 dc {vcmp}
+vinn  inn  vcm dc 0
+einp  sv   vcm fr f 1
+vinp  inp  sv dc 0 ac 1
+rsv   g    f   1e9
+csv   f    0   1
+rsr   gref fr  1e9
+csr   fr   0   1
+ven   en_b 0 dc 0
+cg    g    vdda 20p
+
+xamp  vdda 0 inp inn g ibn en_b bowref_amp
 
 .control
-set wr_singlescale
 tran 0.1u 40u
 meas tran iavg avg i(vdda) from=30u to=40u
 let amp_idd_ua = -iavg*1e6
 echo "amp_idd_ua = $&amp_idd_ua"
 
-* nominal common mode (TOPA at 27 C)
 op
-let amp_sysoff_uv = (v(inn)-v(inp))*1e6
-let amp_g_dc_v = v(g)
+let amp_offset_mv = (v(inn)-v(inp))*1e3
 let vsg_g = v(vaux)-v(g)
-echo "amp_sysoff_uv = $&amp_sysoff_uv"
+echo "amp_offset_mv = $&amp_offset_mv"
 echo "amp_vsg_g_v = $&vsg_g"
 ac dec 20 0.01 100meg
 meas ac gdb find vdb(g) at=0.01
@@ -45,7 +50,7 @@ meas ac ugf when vdb(g)=0
 meas ac pugf find vp(g) when vdb(g)=0
 let amp_gain_db = gdb
 let amp_ugf_hz = ugf
-let amp_phase_ugf_deg = pugf*180/3.14159265
+let amp_phase_ugf_deg = pugf*180/pi
 echo "amp_gain_db = $&amp_gain_db"
 echo "amp_ugf_hz = $&amp_ugf_hz"
 echo "amp_phase_ugf_deg = $&amp_phase_ugf_deg"
@@ -54,7 +59,7 @@ setplot noise2
 let amp_noise_uv = inoise_total*1e6
 echo "amp_noise_uv = $&amp_noise_uv"
 
-* common-mode range: gain at 1.4 V and 3.5 V
+*---- common-mode range: gain at 1.4 V and 3.5 V ----------------------------------
 alter vcm dc=1.4
 op
 ac dec 20 0.01 100

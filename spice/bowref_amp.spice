@@ -22,15 +22,16 @@ XMEN  IBN   EN_B  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.2
 * MP2 near the mirror unit's current density, so X sits within 0.1 V of G and Cc
 * needs almost no charge at power-up: a weak-inversion MP2 (more gm2) holds G about
 * 0.25 V too high once the start-up lets go, until stage 1 has charged Cc.
-* MN2 is a Widlar copy of IBN: IBN follows G, and a plain copy would put gm(unit)/2
-* of negative conductance on G, most of gm2.
+* MN2 is a Widlar copy of IBN: IBN follows G, and a plain copy would put a negative
+* conductance of 0.55 gm(unit) on G, most of gm2.
 XMP2  G     x     VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=14.4 l=3 ad=4.18 as=4.18 pd=29.38 ps=29.38
 XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8x XM5's W/L
-XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm: 3 uA at tt, PTAT over R like the core
+XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm: 2.9 uA at tt, PTAT over R like the core
 
 *---- Miller compensation -------------------------------------------------------
 * Rz sets the zero near the G pole (gm2 against 20 pF of mirror gates); Cc sets the
-* crossover at gm1 A3 / 2 pi Cc
+* crossover at gm1 A3 / 2 pi Cc. Cc and the mirror gates also tie G to VDD: with the
+* core off, G follows a fast VDD step to 98.7 % or more (R5 asks 5 C(G-VSS) to VDD)
 XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=30 $ 44 kOhm
 XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144 $ 7 x 20.8 pF
 XCC2  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
