@@ -29,10 +29,10 @@ XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11
 XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm: 2.9 uA at tt, PTAT over R like the core
 
 *---- Miller compensation -------------------------------------------------------
-* Rz sets the zero near the G pole (gm2 against 20 pF of mirror gates); Cc sets the
-* crossover at gm1 A3 / 2 pi Cc. Cc and the mirror gates also tie G to VDD: with the
-* core off, G follows a fast VDD step to 98.7 % or more: 76 times its capacitance to
-* VSS (R5 asks five times)
+* Rz puts a zero near the G pole (gm2 against 20 pF of mirror gates), which lifts the
+* crossover above gm1 A3 / 2 pi Cc, to 130 kHz at tt. Cc and the mirror gates tie G to
+* VDD: with the core off, G follows a fast VDD step to 98.7 % or more, 76 times its
+* capacitance to VSS (R5 asks five times)
 XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=30 $ 44 kOhm
 XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144 $ 7 x 20.8 pF
 XCC2  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
