@@ -13,7 +13,7 @@
 #   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop
+BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
