@@ -11,6 +11,7 @@
 #   make trim                        regenerate spice/bowref_trim.spice (scripts/gen_trim.py)
 #   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
 #   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
+#   make crossings                   each block's short benches at the corner crossings, recorded in doc/crossings.md
 
 CONFIG  := signoff/bowref.toml
 BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe
@@ -18,7 +19,7 @@ CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc
+.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc crossings
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -61,3 +62,9 @@ MC_RUN := signoff sim $(CONFIG) tempco --corner tt --samples 50 --out build/temp
 tempco-mc: layout
 	$(MC_RUN)
 	python3 scripts/record_mc.py build/tempco-mc/spec/values.csv "$(MC_RUN)"
+
+CROSS_RUN := signoff run crossings/crossings.toml --only spec --out build/crossings
+
+crossings: layout
+	$(CROSS_RUN) || true
+	python3 scripts/results_table.py build/crossings/spec/table.md doc/crossings.md "$(CROSS_RUN)"

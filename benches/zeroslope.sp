@@ -1,12 +1,12 @@
 bowref zeroslope: the bracket's zero-slope voltage, from a code sweep (finding R1)
-* For every even trim code, VREF is swept from -40 to 125 C (DC, 5 C steps) and its
-* box tempco printed with VREF at 27 C: 'zs code K vref27_mv V tempco_ppm T'.
-* benches/zeroslope_post.py fits the tempco's minimum over VREF(27 C): the VREF that
-* a trim at 27 C would have to hit for the least tempco (zero_slope_vref_mv) and that
-* least tempco. Run through benches/linres_run.py (with and without the resistor's
-* tc), as the kit's behavioural resistor body gives no usable DC sweep. The 5 V logic
-* and level shifters are left out (a DC sweep leaves latches undecided): the tree's
-* gates are driven from the code directly, as the logic would.
+*-------------------------------------------------------------------------------
+* zeroslope.sp  VREF(T) over the even trim codes, DC
+*-------------------------------------------------------------------------------
+* For every even code VREF is swept from -40 to 125 C (DC, 15 C steps, and 27 C) and
+* its box tempco printed with VREF at 27 C: 'zs code K vref27_mv V tempco_ppm T'.
+* benches/zeroslope_post.py fits the least tempco over VREF(27 C). The 5 V logic and
+* level shifters are left out (a DC sweep leaves latches undecided): the tree's gates
+* are driven from the code directly, as the logic would.
 .param tcode=16
 .param b4 = {floor(tcode/16) - 2*floor(tcode/32)}
 .param b3 = {floor(tcode/8) - 2*floor(tcode/16)}
@@ -29,21 +29,67 @@ EB0 qb0 0 vol='(1-b0)*v(vdd)'
 XTRIM xb topb t vref qce q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 vdd 0 bowref_trim
 XSU vdd 0 g gc isu 0 run bowref_startup
 CL vref 0 100p
-.nodeset v(g)={vdd-1.3}
+
+*---- starting point ------------------------------------------------------------
+* A DC point at a new temperature starts from the nodesets; far from them Newton
+* fails and gmin stepping takes seconds a point. So the sweep runs in segments, each
+* with nodesets moved to its own temperature tn (slopes read off tt).
+.param tn=27
+.param dt={tn-27}
+.nodeset v(topa)={2.94-0.0063*dt}      v(t)={2.94-0.0063*dt}
++        v(xb)={2.98-0.0062*dt}        v(topb)={2.605-0.0075*dt}
++        v(g)={vdd-1.26+0.0005*dt}     v(gc)={vdd-1.87-0.0028*dt}
++        v(xamp.x)={vdd-1.18+0.0006*dt}  v(xamp.nd)={vdd-1.256+0.0004*dt}
++        v(xamp.tail)={1.67-0.0042*dt} v(qce)={0.715-0.0016*dt}
++        v(vref)=1.2
+* the default reltol leaves VREF a few tenths of a mV off between points
+.option reltol=1e-6
 .control
+* values are kept in shell variables: a vector lives in its analysis's plot
 let k = 0
 while k < 32
   alterparam tcode = $&k
+  alterparam tn = 27
   reset
-  dc temp -40 125 5
-  meas dc v27 find v(vref) at=27
-  meas dc vmax max v(vref)
-  meas dc vmin min v(vref)
-  let tc = (vmax - vmin)/(v27*165)*1e6
-  let vmv = v27*1000
+  dc temp 27 27 1
+  let v27 = v(vref)
+  set v27s = "$&v27"
+  set vmaxs = "$&v27"
+  set vmins = "$&v27"
+  destroy
+  let n = 0
+  while n < 3
+    let tnn = -32
+    let tfrom = -40
+    let tto = -25
+    if n eq 1
+      let tnn = -2
+      let tfrom = -10
+      let tto = 5
+    end
+    if n eq 2
+      let tnn = 40
+      let tfrom = 20
+      let tto = 125
+    end
+    alterparam tn = $&tnn
+    reset
+    dc temp $&tfrom $&tto 15
+    let hi = vecmax(v(vref))
+    let lo = vecmin(v(vref))
+    if hi gt $vmaxs
+      set vmaxs = "$&hi"
+    end
+    if lo lt $vmins
+      set vmins = "$&lo"
+    end
+    destroy
+    let n = n + 1
+  end
+  let tc = ($vmaxs - $vmins)/($v27s*165)*1e6
+  let vmv = $v27s*1000
   echo "zs code $&k vref27_mv $&vmv tempco_ppm $&tc"
   let k = k + 2
-  destroy
 end
 .endc
 .end
