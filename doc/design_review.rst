@@ -1,52 +1,170 @@
-=====================================
-bowref: second review of the plan
-=====================================
+==========================
+bowref design review table
+==========================
 
-Cases found by a second reading of the plan and the specification (the project's
-issue "Cases from a second review of the plan"). Each case that held for the plan
-is entered here in the project's words, with what now shows it. The first review's
-findings R1 to R10 are in docs/review.md.
+1. Scope
+========
 
-Case 1: the tempco row can pass while silicon misses 50 ppm/C
-===============================================================
+The plan of bowref was reviewed twice before and during its first build: the findings
+R1 to R10 came from a reading of the plan, R11 to R17 from a reading of the first
+build, and C1 and C2 from a second reading of the plan. Each finding is entered once
+below with its failing case, its severity, the fix (or the reason for none) and the row
+or run of this project that covers it. Rows are those of signoff/bowref.toml and
+signoff/core.toml (the specification's rows come from signoff/bowref.limits.toml).
+Worst figures are over the three sign-off corners and come from the sign-off run named
+in section 3.
 
-**Held.** ngspice drops the tc of res_xhigh_po (its body is behavioural), so a
-bench of the kit's resistor sees them flat in temperature. R2 and Rtap share one
-tc, so the PTAT term k I R2 keeps its shape, but the current I = 4 VT ln24 / Rtap
-rises with the resistors' falling value, so VEB(QC) falls more slowly with
-temperature and the bracket's zero-slope voltage moves. The kit's tc1 for this
-resistor is -1.47e-3 - 5e-7 x 2000 = -2.47e-3 /K (its model card), which moves it
-by about VT x 2.47e-3 x 300 K, roughly 19 mV at the bracket: R3 chosen for the
-tc-free simulation would leave silicon tens of ppm/C off.
+2. Findings
+===========
 
-**Fix.** The tempco bench itself now runs on the kit's resistor with its tc
-restored: every bench of the whole reference gives res_xhigh_po a linear body with
-the kit's own value, tc1, tc2 and mismatch (benches/linres_run.py,
-benches/res_xhigh_po_linear.inc), so the locked ``tempco`` row holds the slope that
-silicon will have, at every corner. R3 was chosen with the tc restored: the
-bracket's zero-slope voltage is then about 1.189 V, below 1.200 V, where a shunt
-from VREF can only scale down, so R3 is left out and VREF is the bracket itself
-(docs/notes.md, item 4). The own bench ``zeroslope`` fits the box tempco of the
-whole reference against its 27 C output over the 16 bracket codes and prints the
-zero-slope voltage, held by the own row ``zero_slope_vref`` (1190 to 1210 mV,
-stretch; 1189.1 to 1191.4 mV over the corners in the sign-off run of README.md's
-results table); ``zeroslope_notc`` prints the same with the tc zeroed, where a
-choice of R3 made in the plain kit would land (a development bench, left out of the
-sign-off run because no row judges it: ``make sim BENCH=zeroslope_notc``). The own bench ``tempco_notc`` runs the
-tempco deck with the tc zeroed (ngspice's view of the kit's body) and prints the
-shift for the datasheet.
+The table holds every finding. Severity is high where the case breaks a binding row or
+the function, medium where it breaks an own row or a margin, low otherwise.
 
-Case 2: no block owned VDDL-good; a late VDDL could leave a random override
-=============================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
 
-**Held.** The plan's start-up block had an output READY defined to include
-VDDL-good but no VDDL pin, and the 5 V logic received READY as given. With VDD and
-EN up and VDDL at 0, READY would rise, its delay end, and RSTN_L be released
-before the test port had a supply; when VDDL then rose, the latch could wake with
-OVR = 1 and never be reset.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A trim to 1.200 V leaves the slope wrong: the pnp's zero-slope voltage sits
+       near 1.22 V, and VEB(QC) is 0.74 V, not 0.65 V.
+     - high
+     - The bracket VEB(QC) + 3 I R2 is trimmed to 1.200 V itself. With the kit
+       resistor's tc restored its zero slope first sat at 1.189 to 1.191 V; stack A
+       at two units a level moved it onto 1.199 V (doc/notes.md, item 24).
+     - tempco (every corner); zeroslope, row zero_slope_vref; tempco_notc (tc zeroed,
+       printed).
+   * - R2
+     - Compensation to VREF costs 14 dB of PSRR; the ladder tap T is a pole under the
+       crossover.
+     - high
+     - Compensation inside the amplifier (Miller, G stays VDD-referenced); a PMOS-only
+       tap tree under 10 kOhm.
+     - loop (phase_margin, gain_margin), psrr, trim_ladder (tree_resistance).
+   * - R3
+     - A switched buffer input on TOPA shares charge into the loop: 0.13 to 0.4 mV
+       at VREF.
+     - medium
+     - Each core node has its own buffer input pair, tied for good; the mux steers
+       tails and outputs only.
+     - mux (test_mux, every transition), tbuf_inject (three charge rows).
+   * - R4
+     - The test port powers up random (OVR = 1, SEL not 00); a 5 V reset would
+       overstress 1.8 V gates.
+     - high
+     - READY = core running and EN and VDDL-good; RSTN_L made in the VDDL domain;
+       OVR and SEL forced off until READY plus a delay.
+     - powerup (powerup_forced, reset_before_vdd), logic5_func. The power sequence on
+       the mixed-signal top needs the test port and stands in signoff/pending
+       (bowref_power_sequence).
+   * - R5
+     - Without the start-up block the ramp couples G down, or leakage biases stage 1,
+       and the loop starts itself (about 100 uA).
+     - high
+     - A nA keeper on G, the IBN bleeder, and G tied to VDD by Cc and the mirror gates
+       (76 times its capacitance to VSS, where five was asked).
+     - zero (zero_state, every corner).
+   * - R6
+     - Pulling G alone leaves GC in its own zero state; a level detector reads "on"
+       after a short EN pulse; ISU of I/10 breaks the 1 uA bound.
+     - high
+     - G and GC both pulled; current detected on ISU (I/32) alone.
+     - startup (startup_current at -40 and 125 C), enpulse (en_restart, en_off).
+   * - R7
+     - Start-up at ss_cold runs 46 to 57 us; a hard pull on G overshoots VREF to
+       about 4 V.
+     - medium
+     - k = 3 (VREF's time constant about 3.5 us); a current-limited pull released by
+       the ISU detector.
+     - startup (startup_time, startup_overshoot), startup_unit (startup_release, open
+       in signoff/pending: the pull lets go late, with no overshoot).
+   * - R8
+     - The noise budget missed 11 uVrms of terms; a fully-on NMOS switch reads
+       negative noise.
+     - medium
+     - The terms budgeted; PMOS-only tap tree; QC of four units.
+     - noise (noise, noise_contributions, noise_accounted).
+   * - R9
+     - The W0p68 pnp at 15 uA runs near its IKF: dVBE 51 mV off, TOPA too high cold.
+     - high
+     - Every junction is pnp_05v5_W3p40L3p40.
+     - sat (cascode_saturation), core_dvbe (signoff/core.toml).
+   * - R10
+     - The TOUT pull-down discharges the tester load at 3.4 mA through the shared VSS.
+     - low
+     - The buffer with its pull-down draws 50 uA at most.
+     - tbuf_func (tbuf_current, tbuf_off_current).
+   * - R11
+     - A 1 ms supply ramp takes VREF to 3.07 V at ss_cold while the stacks lack
+       headroom and the amplifier drives G down.
+     - high
+     - Two clamps in the amplifier, gated by TOPA: one holds G no lower than TOPA less
+       an NMOS threshold, one keeps Cc from winding up meanwhile.
+     - vref_ceiling (ramps of 10 us, 100 us, 1 ms and 10 ms, brown-outs to 2.5, 3.5 and
+       4.0 V, every corner).
+   * - R12
+     - The error amplifier had one stage with Cc to VDD, not the two-stage Miller
+       amplifier that the specification names.
+     - high
+     - Two-stage Miller: NMOS pair, PMOS second stage with a Widlar sink, Cc 146 pF
+       with a 44 kOhm nulling resistor across it.
+     - loop, psrr, noise, idd (supply_current), amp_ol (amp_common_mode,
+       amp_offset_sigma).
+   * - R13
+     - The zero slope sits under 1.200 V; a base resistor on QC lifts it by an amount
+       that follows 1/beta and adds QC's base noise.
+     - medium
+     - No base resistor. Stack A at half its density centred the zero slope instead
+       (1199.1 to 1199.7 mV), with no beta term and no added noise.
+     - zeroslope (zero_slope_vref), tempco, noise.
+   * - R14
+     - No planted fault, and the pending list did not name the missing ones.
+     - medium
+     - A circuit fault (two tap-tree leaves crossed) and a layout fault (a pnp unit
+       placed at the wrong level); the model's and the logic's faults stand in
+       signoff/pending until their parts exist.
+     - faults check of both configurations (tests/faults/).
+   * - R15
+     - A negative untrimmed error would read as a lost unit prefix on untrimmed_high.
+     - medium
+     - The untrim bench names untrimmed_error_mv as printed.
+     - untrim (untrimmed_high, untrimmed_low).
+   * - R16
+     - The measurement scripts had no tests: a swapped sign or a factor of 2 would pass.
+     - medium
+     - One module, benches/measure.py, with known-answer tests that catch a factor of
+       2, a swapped sign or edge, a worst taken from either order, and a garbled or
+       missing input.
+     - tests/test_measure.py, run by `make test` and .ci/run.
+   * - R17
+     - The Monte Carlo held no XTI spread for the pnp; the kit's reference card
+       documents 0.3 a unit, which no single-point trim removes.
+     - high
+     - Every pnp in the command benches draws XTI with that sigma (benches/pnp_mismatch.inc);
+       the kit's combined card already drew BF and IS. Not fixed: the trimmed tempco
+       over mismatch stays over 50 ppm/C in some samples after three attempts (doc/notes.md,
+       item 23).
+     - untrim (untrimmed_sigma), tempco (tempco_mismatch, open in signoff/pending;
+       tempco_mismatch_sigma), `make tempco-mc` (doc/tempco_mismatch.md).
+   * - C1
+     - ngspice drops the kit resistor's tc, so a tempco bench on the kit's own body
+       passes while silicon misses.
+     - high
+     - Every bench of the whole reference gives res_xhigh_po a linear body with the
+       kit's value, tc and mismatch (benches/res_xhigh_po_linear.inc).
+     - tempco (silicon view), tempco_notc (printed).
+   * - C2
+     - No block owned VDDL-good; a late VDDL could leave a random override.
+     - medium
+     - bowref_logic5 makes VDDL-good, and READY includes it, so a late VDDL holds
+       RSTN_L low and restarts the delay.
+     - logic5_func (late-VDDL case), powerup (powerup_forced).
 
-**Fix.** The start-up block's output is RUN (core running). bowref_logic5 makes
-VDDLG (a detector of VDDL in the VDD domain) and READY = RUN and EN and VDDLG, which
-drives both RSTN_L and the set delay; a late VDDL holds RSTN_L low and restarts the
-delay. Shown by benches/logic5_func.sp (late-VDDL case) and the own row
-``powerup_forced`` (benches/powerup.sp).
+3. Figures
+==========
+
+.. The worst figures of the rows above, from the sign-off run.

@@ -7,24 +7,30 @@ lets the production tester trim it at one temperature; a test buffer sends VBE o
 either stack top to the test pin.
 
 The core is a stacked-junction dVBE: two emitter-follower stacks of four substrate
-pnps (stack A one unit per level at 3I, stack B eight units per level at I) give
-TOPA - TOPB = 4 VT ln24 = 329 mV at 27 C. The error amplifier holds the trim tap
-of the ladder under stack B at TOPA, so the mirror current is I = 4 VT ln24 /
-Rtap(code); an output branch 3I flows through R2 into QC:
+pnps (stack A two units a level at 3I, stack B sixteen units a level at I) give
+TOPA - TOPB = 4 VT ln24 = 329 mV at 27 C. The error amplifier, a two-stage Miller
+amplifier, holds the trim tap of the ladder under stack B at TOPA, so the mirror
+current is I = 4 VT ln24 / Rtap(code); an output branch 3I flows through R2 into QC:
 
     VREF = VEB(QC) + 3 I R2
 
-The plan's shunt R3 (VREF to VSS) is left out: with the kit's resistor tc restored,
-the bracket's zero-slope voltage is about 1.19 V, below 1.200 V, where a shunt can
-only make the slope worse (doc/notes.md, item 4). Trimming VREF to 1.200 V at 27 C
-sets I, and with it the slope.
+Trimming VREF to 1.200 V at 27 C sets I, and with it the slope. Stack A runs at half
+the density of the plan's one unit a level, which puts the bracket's zero-slope
+voltage at 1.199 V, so the trim lands on it (doc/notes.md, item 24).
+
+The core (the pnp array and its mirror array) is drawn in Magic by layout/core.py and
+signed off alone in signoff/core.toml (DRC, LVS, one row on the extracted core);
+every bench of the whole reference simulates its extracted netlist. The other blocks
+are simulated from their schematics.
 
 The kit's res_xhigh_po is simulated with a linear body of the kit's own value, tc
-and mismatch in every bench of the whole reference (benches/linres_run.py):
-ngspice runs the kit's behavioural body with no tc and no thermal noise, and it
-stops operating points and transients of the whole reference (doc/notes.md,
-items 6 and 7). The tempco row is therefore the silicon view; the own bench
-tempco_notc prints the same trim with the tc zeroed.
+and mismatch in every bench of the whole reference (benches/cmdbench.py): ngspice
+runs the kit's behavioural body with no tc and no thermal noise, and it stops
+operating points and transients of the whole reference (doc/notes.md, items 6 and
+7). The tempco row is therefore the silicon view; the own bench tempco_notc prints
+the same trim with the tc zeroed. In the same benches every pnp draws its XTI with
+the sigma that the kit's reference card documents (benches/pnp_mismatch.inc), on top
+of the BF and IS draws of the kit's own card (doc/notes.md, item 23).
 
 ## Block diagram
 
@@ -32,17 +38,17 @@ tempco_notc prints the same trim with the tc zeroed.
          │ bowref_core mirror array: A 4 x 3I, │ MOUT 3I      │ IBN, ISU (I/32), GC bias
          │ B 4 x I, cascoded; gates G and GC   │              │
        TOPA ┤ stack A      XB ┤ bowref_trim    VREF ──┬── 100 pF (external)
-       (4 pnp)                ├ PMOS tap tree ─ T     R2
+       (8 pnp)                ├ PMOS tap tree ─ T     R2
                          TOPB ┤ stack B         │     QCE ── QC (4 pnp)
-                         (32 pnp)               │
-                TOPA ──────────────── bowref_amp ── G (Cc to VDD; nA keeper)
+                         (64 pnp)               │
+                TOPA ──────────────── bowref_amp ── G (two-stage Miller; headroom clamps)
        bowref_startup: senses ISU only; limited pull on G and GC; gives RUN
        EN, TRIM[4:0], RUN, C[7:0] ─ bowref_logic5 (READY = RUN & EN & VDDL-good,
             delay, OVR/SEL forced off until READY + delay, tap-tree drivers, RSTN_L)
        C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘          bowref_tport (not built yet)
        bowref_tbuf: input pairs tied for good to VBE, TOPA, TOPB; selection by
             switches in the tails' sources, shared load and second stage ─ TOUT
-            (1 kOhm + 100 pF); off: all branches cut, TOUT pulled down (26 uA)
+            (1 kOhm + 100 pF, sensed at TSENSE); off: all branches cut, TOUT pulled down
 
 Blocks are hand-written SPICE subcircuits, one a file, under spice/; the parents
 spice/bowref_ref.spice (all but the start-up) and spice/bowref_analog.spice (all
@@ -111,33 +117,43 @@ Every figure below was made by one run: `.ci/run (make test: signoff run signoff
 Two commands do all the set-up and the work:
 
     make typical     # the reference simulated at the typical corner (all 32 trim codes)
-    .ci/run          # the tests: installs what they use, runs `make test` (the sign-off run)
+    .ci/run          # the tests: installs what they use, runs `make test`
 
-`make test` is `signoff run signoff/bowref.toml`. While designing, one bench at one
-corner: `make sim BENCH=noise CORNER=tt` (an unknown bench or corner stops with a
-message naming the valid ones).
+`make test` runs the measurement scripts' tests (tests/test_measure.py), builds the
+core's layout (`make layout`), then `signoff run signoff/core.toml` and
+`signoff run signoff/bowref.toml`. While designing, one bench at one corner:
+`make sim BENCH=noise CORNER=tt` (an unknown bench or corner stops with a message
+naming the valid ones). Longer runs, outside CI, record their results in doc/:
+`make tempco-mc` (the trimmed tempco over 50 mismatch samples) and `make crossings`
+(each block's short benches at the corner crossings).
 
 ## Tools the project needs
 
 - `signoff`, the machine's sign-off command: it judges every row of the
-  specification's check (signoff/bowref.limits.toml, locked) and the project's own
-  rows (signoff/bowref.toml). Its last line is the verdict: only **SIGNOFF PASS** is
-  signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-  signoff/pending (each row with its best figure and reason), which `.ci/run`
-  prints; it is not a sign-off.
+  specification's check (signoff/bowref.limits.toml, locked), the project's own
+  rows (signoff/bowref.toml) and the drawn core (signoff/core.toml). Its last line is
+  the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+  that failed is on the pending list signoff/pending (each row with its best figure
+  and reason), which `.ci/run` prints; it is not a sign-off.
 - ngspice 45 and the sky130A kit under $PDK_ROOT (g5v0d10v5 MOS,
-  pnp_05v5_W3p40L3p40, res_xhigh_po, cap_mim_m3_1), python3 (standard library
-  only for the tests), make. The datasheet's plots (`make plots`, not part of the
-  tests) also need matplotlib (`pip install matplotlib`).
+  pnp_05v5_W3p40L3p40, res_xhigh_po, cap_mim_m3_1); Magic (the layout script),
+  with netgen and KLayout for signoff's LVS and DRC; python3 (standard library only
+  for the tests), make. The layout picture (`make layout-png`) needs the klayout
+  Python module ($PYTHON_EXE); the datasheet's plots (`make plots`) need matplotlib.
+  Neither is part of the tests.
 
 ## Files
 
 - spice/: the blocks (bowref_core, bowref_amp, bowref_startup, bowref_trim,
   bowref_logic5, bowref_ls, bowref_tbuf) and the parents. bowref_trim is generated
-  by scripts/gen_trim.py (`make trim`).
-- benches/: one deck (or command bench) a row; see signoff/bowref.toml.
-- doc/datasheet.md: the datasheet; doc/plots/: its curves (`make plots`).
-- docs/review.md: the design review table (findings R1 to R10, what shows each).
-- doc/design_review.rst: the cases of the second review that held.
-- doc/notes.md: design failures met, with cause and fix.
+  by scripts/gen_trim.py (`make trim`), bowref_logic5 by scripts/gen_logic5.py.
+- layout/: the core's layout script (core.py) and its picture's (png.py).
+- benches/: the decks and command benches; benches/measure.py computes the figures
+  that the command benches print.
+- tests/: the measurement module's tests and their cases; tests/faults/: the planted
+  faults, each a patch whose first lines call it a deliberate test bug.
+- crossings/crossings.toml: the corner crossings (`make crossings`).
+- doc/datasheet.md: the datasheet; doc/plots/ and doc/bowref_core_layout.png: its
+  pictures. doc/design_review.rst: the review table. doc/notes.md: design failures
+  met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md: recorded runs.
 - signoff/pending: the one list of what is not met or not built yet.
