@@ -154,3 +154,36 @@ development bench is named).
     DC point exists. Fix: the bench sets rshunt = 1e12 (phase margin at tt unchanged to
     0.001 deg) and checks each operating point (no current in the load capacitors, TOUT
     within 5 mV of its input, VREF within 0.1 V of 1.2 V), printing no figure otherwise.
+
+## Two-stage amplifier and power-up
+
+30. **A plain IBN copy as the second stage's sink left 21 to 26 deg of phase margin**
+    (loop, every corner; crossover 200 to 270 kHz). Cause: IBN follows G, so the copy
+    put a negative conductance of about 0.55 gm(unit) on G, cancelling most of gm2.
+    Fix: a Widlar sink (XMN2 with 49 kOhm): 79 to 85 deg.
+31. **A weak-inversion second-stage device (20/1, 80/1) left the reference off after
+    the 10 us ramp** (idd at tt: VREF 0.165 V, 129.6 uA). Cause: its gate sat at G while
+    the steady state needs about 0.25 V across Cc, so it acted as a diode holding G
+    about 1 V below VDD. A core-current detector with a replica (stuck mid-rail, then a
+    2.3 V overshoot) and a clamp on the stage-1 output (latched; one operating point at
+    VREF 2.69 V) were tried and dropped. Fix: the device near the mirror unit's current
+    density (14.4/3), so its gate sits within 0.1 V of G.
+32. **The G clamp alone let VREF reach 1.43 V on a 10 ms ramp and 1.51 V on a brown-out
+    to 3.5 V** (vref_ceiling, ss_cold). Cause: Cc wound up by about 1 V while the clamp
+    held G, and the loop recovered only at the tail current over Cc. Fix: a second
+    clamp (XMX) holds the stage-1 output at the load diode meanwhile: 1.201 V.
+33. **The anti-windup device drained to G failed the operating point at ss_cold**
+    (gmin and source stepping failed; psrr ran at VREF 0.89 V). Fix: its drain on the
+    load diode; the operating point converges at every corner.
+34. **The open-loop bench latched with its servo on INN** (gain -192 dB at 3.5 V common
+    mode, tt): the servo also drove the clamps' gates. Fix: the servo drives INP.
+35. **The kit's p-well diode (diode_pw2dn) for the clamps' isolated wells** gave 45 uA
+    into G at the operating point and stopped amp_ol's transient ("timestep too
+    small"). It is left out of the schematic; the well junction leaks towards VDD,
+    which holds G up and helps the zero state.
+36. **The zero-slope bench ran for an hour a corner** after the amplifier grew (its
+    DC temperature sweep fell back to gmin stepping at every point). Cause: a DC
+    point at a new temperature starts from the nodesets, and far from them Newton
+    fails. Fix: the sweep runs in three temperature segments with nodesets moved to
+    each, and with reltol 1e-6, since the default left VREF a few tenths of a mV off
+    from point to point: 1.5 minutes for the three corners (zeroslope).
