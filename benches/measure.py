@@ -2,6 +2,7 @@
 # measure.py  figures of the trim, tempco, zero-slope and noise logs
 #-------------------------------------------------------------------------------
 import math
+import os
 import re
 
 TEMPS = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
@@ -30,6 +31,13 @@ def integer(x, what):
     if x != int(x):
         raise MeasureError(f"{what}: {x} is not a whole number")
     return int(x)
+
+
+def bench_log(argv):
+    """Lines of the log named on the command line, or of the run's own run.log."""
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+    with open(path) as fh:
+        return fh.read().splitlines()
 
 
 #---- tagged log lines ----------------------------------------------------------

@@ -2,16 +2,13 @@
 #-------------------------------------------------------------------------------
 # trim_post.py  steps, spans and best code from the trim bench's log
 #-------------------------------------------------------------------------------
-import os
 import sys
 
 import measure
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-    with open(path) as fh:
-        lines = fh.read().splitlines()
+    lines = measure.bench_log(sys.argv)
     try:
         figures = measure.trim_figures(measure.read_trim(lines))
     except measure.MeasureError as e:

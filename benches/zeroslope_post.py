@@ -2,16 +2,13 @@
 #-------------------------------------------------------------------------------
 # zeroslope_post.py  zero-slope voltage from the zeroslope bench's log
 #-------------------------------------------------------------------------------
-import os
 import sys
 
 import measure
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
-    with open(path) as fh:
-        lines = fh.read().splitlines()
+    lines = measure.bench_log(sys.argv)
     try:
         vref_mv, tempco_ppm = measure.zero_slope(measure.read_zeroslope(lines))
     except measure.MeasureError as e:
