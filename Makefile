@@ -11,6 +11,7 @@
 #   make trim                        regenerate spice/bowref_trim.spice (scripts/gen_trim.py)
 #   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
 #   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
+#   make mismatch-corners            untrimmed error and trimmed tempco over mismatch at ss_cold and ff_hot, recorded in doc/mismatch_corners.md
 #   make crossings                   each block's short benches at the corner crossings, recorded in doc/crossings.md
 
 CONFIG  := signoff/bowref.toml
@@ -19,7 +20,7 @@ CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc crossings
+.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -61,7 +62,26 @@ MC_RUN := signoff sim $(CONFIG) tempco --corner tt --samples 50 --out build/temp
 
 tempco-mc: layout
 	$(MC_RUN)
-	python3 scripts/record_mc.py build/tempco-mc/spec/values.csv "$(MC_RUN)"
+	python3 scripts/record_mc.py --out doc/tempco_mismatch.md \
+	  --title "Trimmed tempco over mismatch, long run" \
+	  --intro "Each sample is one fixed-seed mismatch draw at the tt corner on the extracted core, pnp IS, BF and XTI drawn as the kit's reference card documents (benches/pnp_mismatch.inc), trimmed at 27 C by the tempco bench's code search and swept from -40 to 125 C." \
+	  --run tempco_mismatch tt every 50 ppm/C build/tempco-mc/spec/values.csv "$(MC_RUN)"
+
+MMC_UNTRIM = signoff sim $(CONFIG) untrim --corner $(1) --samples 50 --out build/mmc-untrim-$(1)
+MMC_TEMPCO = signoff sim $(CONFIG) tempco --corner $(1) --samples 10 --out build/mmc-tempco-$(1)
+
+mismatch-corners: layout
+	$(call MMC_UNTRIM,ss_cold)
+	$(call MMC_UNTRIM,ff_hot)
+	$(call MMC_TEMPCO,ss_cold)
+	$(call MMC_TEMPCO,ff_hot)
+	python3 scripts/record_mc.py --out doc/mismatch_corners.md \
+	  --title "Mismatch at the outer corners" \
+	  --intro "The specification's sample rows run at tt; these runs take the same fixed seeds to ss_cold and ff_hot on the extracted core, pnp IS, BF and XTI drawn as the kit's reference card documents. The untrimmed error is judged as its goal rows judge it at tt (mean plus and minus four sigma within 45 mV), the trimmed tempco as its row does (every sample at most 50 ppm/C)." \
+	  --run untrimmed_sigma ss_cold spread 45 mV build/mmc-untrim-ss_cold/spec/values.csv "$(call MMC_UNTRIM,ss_cold)" \
+	  --run untrimmed_sigma ff_hot spread 45 mV build/mmc-untrim-ff_hot/spec/values.csv "$(call MMC_UNTRIM,ff_hot)" \
+	  --run tempco_mismatch ss_cold every 50 ppm/C build/mmc-tempco-ss_cold/spec/values.csv "$(call MMC_TEMPCO,ss_cold)" \
+	  --run tempco_mismatch ff_hot every 50 ppm/C build/mmc-tempco-ff_hot/spec/values.csv "$(call MMC_TEMPCO,ff_hot)"
 
 CROSS_RUN := signoff run crossings/crossings.toml --only spec --out build/crossings
 
