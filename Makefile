@@ -78,8 +78,8 @@ mismatch-corners: layout
 	python3 scripts/record_mc.py --out doc/mismatch_corners.md \
 	  --title "Mismatch at the outer corners" \
 	  --intro "The specification's sample rows run at tt; these runs take the same fixed seeds to ss_cold and ff_hot on the extracted core, pnp IS, BF and XTI drawn as the kit's reference card documents. The untrimmed error is judged as its goal rows judge it at tt (mean plus and minus four sigma within 45 mV), the trimmed tempco as its row does (every sample at most 50 ppm/C)." \
-	  --run untrimmed_sigma ss_cold spread 45 mV build/mmc-untrim-ss_cold/spec/values.csv "$(call MMC_UNTRIM,ss_cold)" \
-	  --run untrimmed_sigma ff_hot spread 45 mV build/mmc-untrim-ff_hot/spec/values.csv "$(call MMC_UNTRIM,ff_hot)" \
+	  --run untrimmed_error_mv ss_cold spread 45 mV build/mmc-untrim-ss_cold/spec/untrim "$(call MMC_UNTRIM,ss_cold)" \
+	  --run untrimmed_error_mv ff_hot spread 45 mV build/mmc-untrim-ff_hot/spec/untrim "$(call MMC_UNTRIM,ff_hot)" \
 	  --run tempco_mismatch ss_cold every 50 ppm/C build/mmc-tempco-ss_cold/spec/values.csv "$(call MMC_TEMPCO,ss_cold)" \
 	  --run tempco_mismatch ff_hot every 50 ppm/C build/mmc-tempco-ff_hot/spec/values.csv "$(call MMC_TEMPCO,ff_hot)"
 

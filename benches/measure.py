@@ -231,6 +231,31 @@ def read_samples(lines, row):
     return samples
 
 
+SAMPLE_FOLDER = re.compile(r".*_sample_(\d+)$")
+
+
+def read_sample_logs(folder, figure):
+    """{sample: value} of one printed figure ('figure = x', once a log) in the
+    command.log of each sample's run folder under a bench's folder."""
+    samples = {}
+    for name in sorted(os.listdir(folder)):
+        m = SAMPLE_FOLDER.match(name)
+        if not m:
+            continue
+        path = os.path.join(folder, name, "command.log")
+        if not os.path.isfile(path):
+            raise MeasureError(f"{name} has no command.log")
+        with open(path) as fh:
+            found = [line.split("=", 1)[1].strip() for line in fh
+                     if line.split("=", 1)[0].strip() == figure and "=" in line]
+        if len(found) != 1:
+            raise MeasureError(f"{name}: {len(found)} lines of {figure}, not one")
+        samples[int(m.group(1))] = number(found[0], f"{name}: {figure}")
+    if len(samples) < 2:
+        raise MeasureError(f"fewer than two sample folders of {figure} in {folder}")
+    return samples
+
+
 def sample_summary(samples, limit):
     """Count, mean, sigma (n - 1), the greatest value and its sample, and how
     many samples exceed the limit."""

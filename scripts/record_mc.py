@@ -29,8 +29,11 @@ def judge(s, test, limit):
 def section(run, n):
     row, corner, test, limit, unit, csv, command = run
     limit = float(limit)
-    with open(csv) as fh:
-        samples = measure.read_samples(fh.read().splitlines(), row)
+    if os.path.isdir(csv):
+        samples = measure.read_sample_logs(csv, row)
+    else:
+        with open(csv) as fh:
+            samples = measure.read_samples(fh.read().splitlines(), row)
     s = measure.sample_summary(samples, limit)
     ok, how = judge(s, test, limit)
     rule = TESTS[test].format(limit=limit, unit=unit)
@@ -61,7 +64,8 @@ def main():
     ap.add_argument("--title", required=True)
     ap.add_argument("--intro", required=True)
     ap.add_argument("--run", nargs=7, action="append", required=True,
-                    metavar=("ROW", "CORNER", "TEST", "LIMIT", "UNIT", "VALUES_CSV", "COMMAND"))
+                    metavar=("ROW", "CORNER", "TEST", "LIMIT", "UNIT", "VALUES", "COMMAND"),
+                    help="VALUES: a values.csv and its row, or a bench's run folder and a figure its samples print")
     a = ap.parse_args()
     for run in a.run:
         if run[2] not in TESTS:

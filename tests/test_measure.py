@@ -2,7 +2,9 @@
 # test_measure.py  known-answer tests of benches/measure.py
 #-------------------------------------------------------------------------------
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -323,6 +325,48 @@ class Samples(unittest.TestCase):
             with self.subTest(bad=bad[:3]):
                 with self.assertRaises(MeasureError):
                     self.summary(bad)
+
+class SampleLogs(unittest.TestCase):
+
+    folder = os.path.join(HERE, "cases", "samples_logs")
+
+    def copy(self, tmp):
+        shutil.copytree(self.folder, os.path.join(tmp, "logs"))
+        return os.path.join(tmp, "logs")
+
+    def test_known_values(self):
+        # the nominal folder (no sample number, 99.0) is not a sample
+        s = measure.read_sample_logs(self.folder, "untrimmed_error_mv")
+        self.assertEqual(s, {1: -2.5, 2: 4.0, 3: 1.0})
+        t = measure.sample_summary(s, 3.0)
+        self.assertAlmostEqual(t["mean"], 2.5 / 3, places=6)
+        self.assertAlmostEqual(t["sigma"], 3.2532035, places=6)
+        self.assertEqual((t["worst"], t["worst_sample"], t["over"]), (4.0, 2, 1))
+
+    def test_garbled_or_missing_input_fails(self):
+        edits = [
+            ("tt_temp_27_sample_2/command.log", "vref_mv = 1204.0\n"),
+            ("tt_temp_27_sample_2/command.log", "untrimmed_error_mv = x\n"),
+            ("tt_temp_27_sample_2/command.log", "untrimmed_error_mv = 4.0\nuntrimmed_error_mv = 4.0\n"),
+            ("tt_temp_27_sample_2/command.log", None),
+        ]
+        for path, text in edits:
+            with self.subTest(path=path, text=text), tempfile.TemporaryDirectory() as tmp:
+                logs = self.copy(tmp)
+                if text is None:
+                    os.remove(os.path.join(logs, path))
+                else:
+                    with open(os.path.join(logs, path), "w") as fh:
+                        fh.write(text)
+                with self.assertRaises(MeasureError):
+                    measure.read_sample_logs(logs, "untrimmed_error_mv")
+        with tempfile.TemporaryDirectory() as tmp:
+            logs = self.copy(tmp)
+            for n in (2, 3):
+                shutil.rmtree(os.path.join(logs, f"tt_temp_27_sample_{n}"))
+            with self.assertRaises(MeasureError):
+                measure.read_sample_logs(logs, "untrimmed_error_mv")
+
 
 if __name__ == "__main__":
     unittest.main()
