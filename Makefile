@@ -60,8 +60,11 @@ logic5:
 
 MC_RUN := signoff sim $(CONFIG) tempco --corner tt --samples 50 --out build/tempco-mc
 
+# the run exits 1 when a row misses; the recorder then judges and records it, and fails
+# if the run left no figures (its folder is emptied first)
 tempco-mc: layout
-	$(MC_RUN)
+	rm -rf build/tempco-mc
+	$(MC_RUN) || true
 	python3 scripts/record_mc.py --out doc/tempco_mismatch.md \
 	  --title "Trimmed tempco over mismatch, long run" \
 	  --intro "Each sample is one fixed-seed mismatch draw at the tt corner on the extracted core, pnp IS, BF and XTI drawn as the kit's reference card documents (benches/pnp_mismatch.inc), trimmed at 27 C by the tempco bench's code search and swept from -40 to 125 C." \
@@ -71,10 +74,11 @@ MMC_UNTRIM = signoff sim $(CONFIG) untrim --corner $(1) --samples 50 --out build
 MMC_TEMPCO = signoff sim $(CONFIG) tempco --corner $(1) --samples 10 --out build/mmc-tempco-$(1)
 
 mismatch-corners: layout
-	$(call MMC_UNTRIM,ss_cold)
-	$(call MMC_UNTRIM,ff_hot)
-	$(call MMC_TEMPCO,ss_cold)
-	$(call MMC_TEMPCO,ff_hot)
+	rm -rf build/mmc-*
+	$(call MMC_UNTRIM,ss_cold) || true
+	$(call MMC_UNTRIM,ff_hot) || true
+	$(call MMC_TEMPCO,ss_cold) || true
+	$(call MMC_TEMPCO,ff_hot) || true
 	python3 scripts/record_mc.py --out doc/mismatch_corners.md \
 	  --title "Mismatch at the outer corners" \
 	  --intro "The specification's sample rows run at tt; these runs take the same fixed seeds to ss_cold and ff_hot on the extracted core, pnp IS, BF and XTI drawn as the kit's reference card documents. The untrimmed error is judged as its goal rows judge it at tt (mean plus and minus four sigma within 45 mV), the trimmed tempco as its row does (every sample at most 50 ppm/C)." \

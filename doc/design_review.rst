@@ -149,7 +149,8 @@ the function, medium where it breaks an own row or a margin, low otherwise.
        over mismatch stays over 50 ppm/C in some samples after three attempts (doc/notes.md,
        item 23).
      - untrim (untrimmed_sigma), tempco (tempco_mismatch, open in signoff/pending;
-       tempco_mismatch_sigma), `make tempco-mc` (doc/tempco_mismatch.md).
+       tempco_mismatch_sigma), `make tempco-mc` (doc/tempco_mismatch.md), `make
+       mismatch-corners` (doc/mismatch_corners.md, ss_cold and ff_hot).
    * - C1
      - ngspice drops the kit resistor's tc, so a tempco bench on the kit's own body
        passes while silicon misses.

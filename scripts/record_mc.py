@@ -71,7 +71,7 @@ def main():
         if run[2] not in TESTS:
             ap.error(f"unknown test '{run[2]}' (one of {', '.join(TESTS)})")
 
-    commit = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
+    commit = subprocess.run(["git", "-C", ROOT, "describe", "--always", "--dirty"],
                             capture_output=True, text=True).stdout.strip() or "unknown"
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     out = [

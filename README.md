@@ -124,8 +124,10 @@ core's layout (`make layout`), then `signoff run signoff/core.toml` and
 `signoff run signoff/bowref.toml`. While designing, one bench at one corner:
 `make sim BENCH=noise CORNER=tt` (an unknown bench or corner stops with a message
 naming the valid ones). Longer runs, outside CI, record their results in doc/:
-`make tempco-mc` (the trimmed tempco over 50 mismatch samples) and `make crossings`
-(each block's short benches at the corner crossings).
+`make tempco-mc` (the trimmed tempco over 50 mismatch samples at tt),
+`make mismatch-corners` (the untrimmed error and the trimmed tempco over mismatch at
+ss_cold and ff_hot) and `make crossings` (each block's short benches at the corner
+crossings).
 
 ## Tools the project needs
 
@@ -155,5 +157,6 @@ naming the valid ones). Longer runs, outside CI, record their results in doc/:
 - crossings/crossings.toml: the corner crossings (`make crossings`).
 - doc/datasheet.md: the datasheet; doc/plots/ and doc/bowref_core_layout.png: its
   pictures. doc/design_review.rst: the review table. doc/notes.md: design failures
-  met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md: recorded runs.
+  met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md, doc/mismatch_corners.md: recorded
+  runs, each written by the script named in its first lines.
 - signoff/pending: the one list of what is not met or not built yet.

@@ -113,7 +113,9 @@ development bench is named).
     samples each) gave stack A 50 ppm/C of sigma, stack B 27, QC 16. Not fixed: more
     units buy it back only as the square root of their number (two stack A units a
     level: sigma 50; four a level with 32 B and 8 QC: sigma 27, 3 of 10 still over),
-    so the row stays open (signoff/pending). Note that the kit's combined card, the
+    so the row stays open (signoff/pending). With the design as it stands (two a level),
+    50 samples at tt give 18 over, worst 131 ppm/C, sigma 31 (`make tempco-mc`), and 10
+    at ss_cold and at ff_hot 4 over each (`make mismatch-corners`). Note that the kit's combined card, the
     one the benches load, draws BF and IS for each instance with the same sigmas but
     ties XTI to the IS draw (5 x (1 + mm_is), sigma 0.011); under that card alone the
     spread would be about 27 times smaller. The first review read the Monte Carlo as
