@@ -128,7 +128,7 @@ let mida = (abs(v(t4a)/svp-0.5) lt 0.3) + (abs(v(t0a)/svp-0.5) lt 0.3) + (abs(v(
 compose ka_t values 30u 40u 50u 60u 70u 80u 86u 96u 122u 126u 138u
 compose ka_c values 22  9   13  13  18  9   9   9   9    9    9
 compose ka_s values 0   0   0   1   2   4   0   0   4    0    0
-compose ka_m values 1   1   1   5   5   5   2   1   5    0    0
+compose ka_m values 1   1   1   5   5   5   2   0   5    0    0
 let err = 0
 let k = 0
 while k lt length(ka_t)
@@ -139,14 +139,14 @@ while k lt length(ka_t)
   let k = k + 1
 end
 let err_a = err
-* B: VDDL late. code = 2 READYD (inner) + RSTN_L (against nominal VDDL); T = 1. RSTN_L rises with
-* READY (sampled 1 us after each VDDLG rise), READYD a delay later
+* B: VDDL late. code = 2 READYD (inner) + RSTN_L (against nominal VDDL); T = 1. Both still low
+* 1 us after each VDDLG rise; RSTN_L rises with READYD, a delay later
 let svb = v(vddb)
 let lnom = vecmax(v(vddla))
 let tb = (v(t4b) gt svb/2)*16 + (v(t3b) gt svb/2)*8 + (v(t2b) gt svb/2)*4 + (v(t1b) gt svb/2)*2 + (v(t0b) gt svb/2)
 let rb = (v(xb.readyd) gt svb/2)*2 + (v(rstnb) gt lnom/2)
 compose kb_t values 20u $tsb1s 75u 101u $tsb2s 140u
-compose kb_r values 0   1   3   0   1    3
+compose kb_r values 0   0   3   0   0    3
 let k = 0
 while k lt length(kb_t)
   let i = floor(kb_t[k] / dt + 0.5)

@@ -3,10 +3,10 @@ bowref powerup: the test port's latch at random levels through power-up (finding
 * on the pins. C7..C0 are held at 0xE5 (OVR 1, SEL 11, TT 00101): a latch woken at
 * random that, let through, would set code 5 (VREF 33 mV low) and turn TBUF on.
 * Until READY has been high for the set delay the 5 V logic must force OVR = 0 and
-* SEL = 00: from VDD good (30 us) to RSTN_L's rise (READY) plus 2 us, the tap-tree
+* SEL = 00: from VDD good (30 us) to READYD's rise (READY plus the delay), the tap-tree
 * code must stay TRIM's (16) and BEN low. pu_forced_errors counts sampled instants
 * (every 0.5 us) where it is not; pu_rstn_rise_us is RSTN_L's rise (RSTN_L must be low
-* while READY is absent: pu_rstn_early_v is its highest level from VDDL up, 5 us, to VDD
+* while VDD is absent: pu_rstn_early_v is its highest level from VDDL up, 5 us, to VDD
 * up, 30 us; during VDDL's own ramp the test port's cells do not work at all).
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
@@ -22,11 +22,11 @@ CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p
 .control
-save v(vref) v(rstn) v(vdd) v(xdut.xref.ben) v(xdut.xref.q4) v(xdut.xref.q3) v(xdut.xref.q2) v(xdut.xref.q1) v(xdut.xref.q0)
+save v(vref) v(rstn) v(vdd) v(xdut.xref.xlog.readyd) v(xdut.xref.ben) v(xdut.xref.q4) v(xdut.xref.q3) v(xdut.xref.q2) v(xdut.xref.q1) v(xdut.xref.q0)
 tran 0.1u 200u uic
 meas tran trst when v(rstn)=0.9 rise=1
 meas tran rstearly max v(rstn) from=5u to=30u
-let tend = trst + 2e-6
+meas tran tend when v(xdut.xref.xlog.readyd)=2.5 rise=1
 let hv = v(vdd)/2
 let bad = (v(xdut.xref.ben) gt hv) + (v(xdut.xref.q4) lt hv) + (v(xdut.xref.q3) gt hv) + (v(xdut.xref.q2) gt hv) + (v(xdut.xref.q1) gt hv) + (v(xdut.xref.q0) gt hv)
 let n = 0

@@ -56,8 +56,9 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - The test port powers up random (OVR = 1, SEL not 00); a 5 V reset would
        overstress 1.8 V gates.
      - high
-     - READY = core running and EN and VDDL-good; RSTN_L made in the VDDL domain;
-       OVR and SEL forced off until READY plus a delay.
+     - READY = core running and EN and VDDL-good; OVR and SEL forced off until READY
+       plus a delay (READYD); RSTN_L made in the VDDL domain from READYD, since the
+       core, and READY, now run before a 10 us supply ramp ends (doc/notes.md, item 37).
      - powerup (powerup_forced, reset_before_vdd), logic5_func. The power sequence on
        the mixed-signal top needs the test port and stands in signoff/pending
        (bowref_power_sequence).
@@ -168,4 +169,8 @@ the function, medium where it breaks an own row or a margin, low otherwise.
 3. Figures
 ==========
 
-.. The worst figures of the rows above, from the sign-off run.
+The table below gives, for each row named in the findings' last column, its limit and
+its worst figure over the corners.
+
+.. results:begin
+.. results:end

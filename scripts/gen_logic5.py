@@ -7,8 +7,8 @@ import os
 L = []
 def dev(kind, name, d, g, s, b, w, l, why):
     a = w * 0.29; p = 2 * (w + 0.29)
-    L.append("X%s %s %s %s %s sky130_fd_pr__%sfet_g5v0d10v5 w=%g l=%g ad=%.4g as=%.4g pd=%.4g ps=%.4g $ %s"
-             % (name, d, g, s, b, kind, w, l, a, a, p, p, why))
+    L.append("X%s %s %s %s %s sky130_fd_pr__%sfet_g5v0d10v5 w=%g l=%g ad=%.4g as=%.4g pd=%.4g ps=%.4g"
+             % (name, d, g, s, b, kind, w, l, a, a, p, p) + (" $ " + why if why else ""))
 def n(*a): dev("n", *a)
 def p(*a): dev("p", *a)
 def c(t): L.append(t)
@@ -103,11 +103,12 @@ c("")
 c("* ---- EN_B = not EN (core and amplifier power-down)")
 inv("EB", "EN", "EN_B", "EN_B driver: 2x for the core's power-down gates", 2.0, 4.0)
 c("")
-c("* ---- RSTN_L, VDDL domain. XL = not READY on VDDL: its PMOS (source and n-well VDDL) is off when READY")
-c("* is at VDD (VSG = VDDL - VDD < 0) and on when READY is 0, which includes VDD absent: then XL = VDDL and")
-c("* RSTN_L = 0. RSTN_L = not XL rises only with READY. Complementary, so no static current.")
-p("PXL", "XL", "READY", "VDDL", "VDDL", 1, 0.5, "XL pull-up on VDDL, own VDDL well; gate 0/VDD from READY")
-n("NXL", "XL", "READY", "VSS", "VSS", 1, 0.5, "XL pull-down, gate READY (VDD domain)")
+c("* ---- RSTN_L, VDDL domain, from READYD: the port leaves reset only once its overrides count. READY")
+c("* alone rises at VDD 3.7 to 4 V on a 10 us ramp, where the core already runs.")
+c("* XL = not READYD on VDDL: its PMOS (source and n-well VDDL) is off when READYD is at VDD and on when")
+c("* READYD is 0, which includes VDD absent: then XL = VDDL and RSTN_L = 0. Complementary, no static current.")
+p("PXL", "XL", "READYD", "VDDL", "VDDL", 1, 0.5, "own VDDL well; gate 0/VDD")
+n("NXL", "XL", "READYD", "VSS", "VSS", 1, 0.5, None)
 inv("RL", "XL", "RSTN_L", "RSTN_L driver in the VDDL domain; PMOS well on VDDL", 1.0, 2.0, vdd="VDDL")
 
 hdr = """* bowref_logic5: 5 V static CMOS control logic of the bowref reference (transistor level).
@@ -119,7 +120,7 @@ hdr = """* bowref_logic5: 5 V static CMOS control logic of the bowref reference 
 *   T4..T0, TB4..TB0    trim code and complement (0/VDD) to the bowref_trim PMOS tree gates
 *   S2..S0, SB2..SB0    test-mux selects (S0 VBE, S1 TOPA, S2 TOPB) and complements; BEN = any select
 *   EN_B                not EN, the core and amplifier power-down
-*   RSTN_L              test-port reset, 0/VDDL, low unless READY (and low with VDD absent)
+*   RSTN_L              test-port reset, 0/VDDL, low unless READYD (and low with VDD absent)
 * Function: VDDLG = VDDL > VDD/4; READY = RUN & EN & VDDLG; READYD = READY delayed ~5 us (cleared at
 * once); OVR = C7 & READYD, SEL = {C6,C5} & READYD; T = OVR ? C[4:0] : TRIM[4:0].
 * Static current: divider + comparator 1-2 x I2 only (0.06 uA ss_cold, 0.24 tt, 0.69 ff_hot, worst state);

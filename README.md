@@ -44,7 +44,8 @@ of the BF and IS draws of the kit's own card (doc/notes.md, item 23).
                 TOPA ──────────────── bowref_amp ── G (two-stage Miller; headroom clamps)
        bowref_startup: senses ISU only; limited pull on G and GC; gives RUN
        EN, TRIM[4:0], RUN, C[7:0] ─ bowref_logic5 (READY = RUN & EN & VDDL-good,
-            delay, OVR/SEL forced off until READY + delay, tap-tree drivers, RSTN_L)
+            delay, OVR/SEL forced off until READYD = READY + delay, tap-tree drivers, RSTN_L
+            from READYD)
        C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘          bowref_tport (not built yet)
        bowref_tbuf: input pairs tied for good to VBE, TOPA, TOPB; selection by
             switches in the tails' sources, shared load and second stage ─ TOUT

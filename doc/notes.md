@@ -189,3 +189,11 @@ development bench is named).
     fails. Fix: the sweep runs in three temperature segments with nodesets moved to
     each, and with reltol 1e-6, since the default left VREF a few tenths of a mV off
     from point to point: 1.5 minutes for the three corners (zeroslope).
+37. **RSTN_L rose at VDD 3.7 to 4.0 V, before the 10 us supply ramp ended**
+    (reset_before_vdd, every corner: 1.62 to 1.98 V against 0.486, first clean-clone CI
+    run after the two-stage amplifier). Cause: with the amplifier's clamps the core runs,
+    and RUN and READY rise, at 27.2 to 28.5 us on the 20 to 30 us ramp; RSTN_L followed
+    READY. Fix: RSTN_L follows READYD, READY delayed by 4 to 6 us, so the test port leaves
+    reset only once its overrides count (powerup at tt: RSTN_L rises at 32.4 us, 6.8 uV
+    before it). The powerup bench's forced window now ends at READYD's rise, which it
+    reads, in place of RSTN_L's rise plus 2 us.
