@@ -6,7 +6,7 @@
 #   make layout-png                  doc/bowref_core_layout.png from the built layout (KLayout)
 #   make test                        the measurement scripts' tests, the layout, then the sign-off runs: the core, then every bench
 #   make sim BENCH=noise CORNER=tt   one bench at one corner, while designing
-#   make table                       README's results table from the last sign-off run
+#   make table                       README's results table and the review's figures from the last sign-off run
 #   make plots                       doc/plots/*.png from the last sign-off run (needs matplotlib)
 #   make trim                        regenerate spice/bowref_trim.spice (scripts/gen_trim.py)
 #   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
@@ -46,8 +46,13 @@ check-args:
 sim: check-args layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+REVIEW_ROWS := tempco,phase_margin,gain_margin,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch
+RUN_NAME ?= signoff run signoff/bowref.toml
+COMMIT   ?= $(shell git describe --always --dirty)
+
 table:
-	python3 scripts/results_table.py build/signoff/bowref/spec/table.md README.md
+	python3 scripts/results_table.py build/signoff/bowref/spec/table.md README.md "$(RUN_NAME)" $(COMMIT)
+	python3 scripts/results_table.py build/signoff/bowref/report.json doc/design_review.rst "$(RUN_NAME)" $(COMMIT) --rows $(REVIEW_ROWS)
 
 plots:
 	python3 scripts/plots.py build/signoff/bowref/spec

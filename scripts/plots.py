@@ -52,7 +52,7 @@ def plot(curves, xlabel, ylabel, title, path, hline=None):
 def main():
     spec = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/bowref/spec"
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    out = os.path.join(root, "docs", "plots")
+    out = os.path.join(root, "doc", "plots")
     os.makedirs(out, exist_ok=True)
     temps = []
     codes = []

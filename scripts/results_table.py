@@ -11,9 +11,11 @@ the commit it was run on (COMMIT, or git describe --always --dirty of this
 checkout when the run was made here). Fails if the table is
 missing, empty or has no row. A target ending in .rst gets a list-table between the
 comments '.. results:begin' and '.. results:end'; --rows keeps the rows named, in
-that order, and fails on a name the table lacks.
+that order, and fails on a name the table lacks. A TABLE_MD named report.json gives
+the spec check's items of a sign-off report (name, status, signoff's own text).
 """
 import datetime
+import json
 import os
 import subprocess
 import sys
@@ -34,8 +36,11 @@ def main():
     table_path, readme_path = sys.argv[1], sys.argv[2]
     if not os.path.exists(table_path):
         sys.exit(f"results_table: {table_path} is missing: run `make test` first")
-    with open(table_path) as fh:
-        rows = [l.rstrip("\n") for l in fh if l.startswith("|")]
+    if table_path.endswith("report.json"):
+        rows = report_rows(table_path)
+    else:
+        with open(table_path) as fh:
+            rows = [l.rstrip("\n") for l in fh if l.startswith("|")]
     if len(rows) < 3:
         sys.exit(f"results_table: {table_path} has no rows")
     when = datetime.datetime.fromtimestamp(os.path.getmtime(table_path), tz=datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -57,6 +62,17 @@ def main():
         write(readme_path, [lead, ""] + list_table(rows), (".. results:begin", ".. results:end"))
     else:
         write(readme_path, [lead, ""] + rows)
+
+
+def report_rows(path):
+    """The spec check's items of a report.json as table rows: name, status, signoff's text."""
+    with open(path) as fh:
+        items = json.load(fh)["checks"]["spec"]["items"]
+    rows = ["| Row | Status | Figure, as the sign-off run printed it |", "|---|---|---|"]
+    for it in items:
+        text = it["text"].replace("|", "/")
+        rows.append(f"| {it['name']} | {it['status']} | {text} |")
+    return rows
 
 
 def cells(row):
