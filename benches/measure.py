@@ -45,8 +45,8 @@ def bench_log(argv):
 def records(lines, names, lead=None):
     """Numbers of the lines '[lead] name1 x1 name2 x2 ...', in log order.
 
-    A line that starts with the lead (or the first name) but breaks the form is
-    an error, never a skip."""
+    A line whose first word is lead (or the first name) but that breaks the form
+    is an error, never a skip."""
     start = lead if lead else names[0]
     rows = []
     for line in lines:
