@@ -14,6 +14,7 @@ comments '.. results:begin' and '.. results:end'; --rows keeps the rows named, i
 that order, and fails on a name the table lacks. A TABLE_MD named report.json gives
 the spec check's items of a sign-off report (name, status, signoff's own text).
 """
+import argparse
 import datetime
 import json
 import os
@@ -22,18 +23,14 @@ import sys
 
 
 def main():
-    argv = sys.argv[1:]
-    wanted = None
-    if "--rows" in argv:
-        i = argv.index("--rows")
-        if i + 1 >= len(argv):
-            sys.exit(__doc__)
-        wanted = [r for r in argv[i + 1].split(",") if r]
-        del argv[i:i + 2]
-    sys.argv = [sys.argv[0]] + argv
-    if len(sys.argv) < 3:
-        sys.exit(__doc__)
-    table_path, readme_path = sys.argv[1], sys.argv[2]
+    ap = argparse.ArgumentParser(usage=__doc__)
+    ap.add_argument("table")
+    ap.add_argument("target")
+    ap.add_argument("run", nargs="?", default="signoff run signoff/bowref.toml")
+    ap.add_argument("commit", nargs="?")
+    ap.add_argument("--rows", type=lambda x: [r for r in x.split(",") if r])
+    a = ap.parse_args()
+    table_path, readme_path, run, wanted = a.table, a.target, a.run, a.rows
     if not os.path.exists(table_path):
         sys.exit(f"results_table: {table_path} is missing: run `make test` first")
     if table_path.endswith("report.json"):
@@ -44,11 +41,7 @@ def main():
     if len(rows) < 3:
         sys.exit(f"results_table: {table_path} has no rows")
     when = datetime.datetime.fromtimestamp(os.path.getmtime(table_path), tz=datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    if len(sys.argv) > 4:
-        commit = sys.argv[4]
-    else:
-        commit = git_describe()
-    run = sys.argv[3] if len(sys.argv) > 3 else "signoff run signoff/bowref.toml"
+    commit = a.commit or git_describe()
     if wanted is not None:
         by_name = {cells(r)[0]: r for r in rows[2:]}
         missing = [w for w in wanted if w not in by_name]
