@@ -44,12 +44,15 @@ def body_of(deck_path):
     return out
 
 
-def run(title, lines, linear_res=True, tc=True, timeout=3000):
-    """Write run.sp in $SIGNOFF_DIR, run ngspice, return the log's lines.
+def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None):
+    """Write run.sp in $SIGNOFF_DIR (or its subfolder), run ngspice, return the log's lines.
 
     tc=False zeroes the linear body's tc1/tc2 (the resistor as ngspice sees the
     kit's, less its voltage coefficient), for comparing the two."""
     d = env("SIGNOFF_DIR")
+    if folder:
+        d = os.path.join(d, folder)
+        os.makedirs(d, exist_ok=True)
     deck = [title, f".include {env('SIGNOFF_HEADER')}"]
     with open(env("SIGNOFF_NETLIST")) as fh:
         cells = fh.read()
@@ -76,7 +79,7 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000):
     with open(netlist, "w") as fh:
         fh.write(cells)
     deck.append(f".include {netlist}")
-    deck += lines
+    deck += [re.sub(PNP, "bowref_pnp_w3p40_mm", line) for line in lines]
     deck.append(".end")
     with open(os.path.join(d, "run.sp"), "w") as fh:
         fh.write("\n".join(deck) + "\n")
