@@ -13,14 +13,15 @@
 #   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
 #   make mismatch-corners            untrimmed error and trimmed tempco over mismatch at ss_cold and ff_hot, recorded in doc/mismatch_corners.md
 #   make crossings                   each block's short benches at the corner crossings, recorded in doc/crossings.md
+#   make tport-flow                  the test port through the stock OpenROAD flow, with its slack (build/tport_flow)
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe
+BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings
+.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings tport-flow
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -36,6 +37,7 @@ layout-png: layout
 # the core first: a failed core stops make, so its verdict is the last one printed
 test: layout
 	python3 tests/test_measure.py
+	python3 tests/test_flow_reports.py
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
@@ -97,3 +99,6 @@ CROSS_RUN := signoff run crossings/crossings.toml --only spec --out build/crossi
 crossings: layout
 	$(CROSS_RUN) || true
 	python3 scripts/results_table.py build/crossings/spec/table.md doc/crossings.md "$(CROSS_RUN)"
+
+tport-flow:
+	python3 flow/run_flow.py
