@@ -17,7 +17,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # ---- tester and level-shifter loads
 set_input_transition $edge [all_inputs]
-# two level-shifter input gates (about 20 fF of g5v0d10v5) and the wire to them
+# a level shifter's input (three g5v0d10v5 gates, about 20 fF) and the wire to it
 set_load 0.03 [all_outputs]
 
 # ---- shift data
