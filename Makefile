@@ -14,14 +14,15 @@
 #   make mismatch-corners            untrimmed error and trimmed tempco over mismatch at ss_cold and ff_hot, recorded in doc/mismatch_corners.md
 #   make crossings                   each block's short benches at the corner crossings, recorded in doc/crossings.md
 #   make tport                       the test-port register's bench and reset test in Icarus, outside signoff
+#   make tport-flow                  the test port through the stock OpenROAD flow, with its slack (build/tport_flow)
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe
+BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings tport
+.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings tport tport-flow
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -38,6 +39,7 @@ layout-png: layout
 test: layout
 	python3 tests/test_measure.py
 	python3 tests/test_tport_run.py
+	python3 tests/test_flow_reports.py
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
@@ -103,3 +105,6 @@ crossings: layout
 tport:
 	python3 tests/test_tport_run.py
 	python3 benches/tport_run.py
+
+tport-flow:
+	python3 flow/run_flow.py
