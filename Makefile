@@ -13,16 +13,18 @@
 #   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
 #   make mismatch-corners            untrimmed error and trimmed tempco over mismatch at ss_cold and ff_hot, recorded in doc/mismatch_corners.md
 #   make crossings                   each block's short benches at the corner crossings, recorded in doc/crossings.md
+#   make model CORNER=tt             the model's block benches, the model and its check against the transistors
+#   make model-yield                 the model's long Monte Carlo, trim search and tester procedure, recorded in doc/model_yield.md
 #   make tport                       the test-port register's bench and reset test in Icarus, outside signoff
 #   make tport-flow                  the test port through the stock OpenROAD flow, with its slack (build/tport_flow)
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow
+BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings tport tport-flow
+.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings tport tport-flow model model-yield
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -38,6 +40,7 @@ layout-png: layout
 # the core first: a failed core stops make, so its verdict is the last one printed
 test: layout
 	python3 tests/test_measure.py
+	python3 tests/test_model.py
 	python3 tests/test_tport_run.py
 	python3 tests/test_flow_reports.py
 	signoff run signoff/core.toml
@@ -101,6 +104,23 @@ CROSS_RUN := signoff run crossings/crossings.toml --only spec --out build/crossi
 crossings: layout
 	$(CROSS_RUN) || true
 	python3 scripts/results_table.py build/crossings/spec/table.md doc/crossings.md "$(CROSS_RUN)"
+
+model: check-args layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-$(CORNER)
+
+MODEL_RUN    = signoff sim $(CONFIG) model --corner $(1) --out build/model-$(1)
+MISMATCH_RUN = signoff sim $(CONFIG) model_mismatch --corner tt --samples 30 --out build/model-mismatch
+
+# the runs exit 1 when a row misses; the script then fails if a run left no logs
+model-yield: layout
+	$(call MODEL_RUN,tt) || true
+	$(call MODEL_RUN,ss_cold) || true
+	$(call MODEL_RUN,ff_hot) || true
+	$(MISMATCH_RUN) || true
+	python3 scripts/model_yield.py --out doc/model_yield.md \
+	  --model tt build/model-tt/spec/model/tt --model ss_cold build/model-ss_cold/spec/model/ss_cold \
+	  --model ff_hot build/model-ff_hot/spec/model/ff_hot --mismatch build/model-mismatch/spec/model_mismatch \
+	  --commands "$(call MODEL_RUN,tt)" "$(call MODEL_RUN,ss_cold)" "$(call MODEL_RUN,ff_hot)" "$(MISMATCH_RUN)"
 
 tport:
 	python3 tests/test_tport_run.py

@@ -15,7 +15,7 @@ import measure
 sys.path.insert(0, os.path.join(cb.ROOT, "model"))
 import bowref_model as bm  # noqa: E402
 
-BLOCKS = ("model_pnp", "model_ladder", "model_core", "model_amp")
+BLOCKS = ("model_pnp", "model_ladder", "model_core", "model_amp", "model_noise")
 TRANSISTORS = "tempco"
 FIELDS = {
     "model_pnp": ("pnp", ("temp", "ie_a", "veb_v", "ib_a")),
@@ -23,6 +23,10 @@ FIELDS = {
     "model_core": ("core", ("temp", "bias_a", "dv_v", "ib4_a", "iout_a", "qce_v", "topa_v")),
     "model_amp": ("amp", ("temp", "bias_a", "cm_v", "vos_v")),
 }
+
+
+NOISE = {"unit40": ("bias_a", "freq_hz", "psd_a2"), "unit80": ("bias_a", "freq_hz", "psd_a2"),
+         "ampn": ("bias_a", "freq_hz", "psd_v2"), "pnpn": ("bias_a", "freq_hz", "psd_v2")}
 
 
 def run_deck(name):
@@ -40,6 +44,32 @@ def table(name, lines):
     return np.array(rows)
 
 
+def densities(lines):
+    """The noise bench's densities: 40/8 and 80/16 mirror units, amplifier at INP, pnp VEB."""
+    found = {}
+    for lead, names in NOISE.items():
+        rows = measure.records(lines, names, lead=lead)
+        if not rows:
+            raise measure.MeasureError(f"model_noise: no '{lead}' line in its log")
+        rows = np.array(rows)
+        found[lead] = bm.Density(rows[:, 0], rows[:, 1], rows[:, 2])
+    return found
+
+
+def ladder_fit(ladder):
+    """Rtap at 27 C and its tc pair, a code; R2 at 27 C and its tc pair."""
+    rtap27, rtap_tc = [], []
+    for code in bm.CODES:
+        rows = ladder[ladder[:, 0] == code]
+        if sorted(rows[:, 1]) != sorted(bm.TEMPS):
+            raise bm.ModelError(f"ladder bench: code {code} lacks a temperature or has one twice")
+        r27, tc1, tc2 = bm.fit_tc(rows[:, 1], rows[:, 2])
+        rtap27.append(r27)
+        rtap_tc.append((tc1, tc2))
+    rows = ladder[ladder[:, 0] == 16]
+    return rtap27, rtap_tc, bm.fit_tc(rows[:, 1], rows[:, 3])
+
+
 def build(logs):
     """The model from the block benches' logs: the Reference and its main parameters."""
     pnp = table("model_pnp", logs["model_pnp"])
@@ -49,17 +79,7 @@ def build(logs):
 
     unit = bm.fit_pnp(pnp[:, 0], pnp[:, 1], pnp[:, 2], pnp[:, 3])
 
-    # ladder: one tc pair a code
-    rtap27, rtap_tc = [], []
-    for code in bm.CODES:
-        rows = ladder[ladder[:, 0] == code]
-        if len(rows) != len(bm.TEMPS):
-            raise bm.ModelError(f"ladder bench: code {code} has {len(rows)} temperatures, not {len(bm.TEMPS)}")
-        r27, tc1, tc2 = bm.fit_tc(rows[:, 1], rows[:, 2])
-        rtap27.append(r27)
-        rtap_tc.append((tc1, tc2))
-    rows = ladder[ladder[:, 0] == 16]
-    r2_27, r2_tc1, r2_tc2 = bm.fit_tc(rows[:, 1], rows[:, 3])
+    rtap27, rtap_tc, (r2_27, r2_tc1, r2_tc2) = ladder_fit(ladder)
 
     # core: stack ratio and output ratio against T and I
     rho = bm.Drift(core[:, 0], core[:, 3], bm.stack_ratio_points(unit, core[:, 0], core[:, 2], core[:, 3]))
@@ -77,7 +97,7 @@ def build(logs):
         "stack_ratio_coef": [float(x) for x in rho.coef],
         "k_out": k_out.x0,
         "k_out_coef": [float(x) for x in k_out.coef],
-        "vos_27_v": vos(bm.TRIM_TEMP, bm.I_REF, 2.9),
+        "vos_27_v": float(vos(bm.TRIM_TEMP, bm.I_REF, 2.9)),
     }
     return ref, params
 
@@ -96,6 +116,13 @@ def main():
         code_model, values = ref.trim()
         model_at_code = [ref.vref(code_model, t) for t in bm.TEMPS]
 
+        noise = densities(logs["model_noise"])
+        temp = measure.number(cb.env("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+        freq, sources = bm.vref_noise(ref, code_model, temp, noise["unit40"], noise["unit80"], noise["ampn"],
+                                      noise["pnpn"])
+        shares = {name: bm.integrated_uv(freq, psd) for name, psd in sources.items()}
+        noise_uv = bm.integrated_uv(freq, sum(sources.values()))
+
         transistor_lines = run_deck(TRANSISTORS)
         transistors = measure.read_tempco(transistor_lines)
         code = tempco_code(transistor_lines)
@@ -108,6 +135,7 @@ def main():
     with open(os.path.join(cb.env("SIGNOFF_DIR"), "model.json"), "w") as fh:
         json.dump(dict(params, code_model=code_model, code_transistors=code,
                        vref_codes_27_v=[float(v) for v in values],
+                       noise_uv=noise_uv, noise_sources_uv=shares,
                        model_v={str(t): model[t] for t in measure.TEMPS},
                        transistors_v={str(t): transistors[t] for t in measure.TEMPS}), fh, indent=1)
 
@@ -123,6 +151,9 @@ def main():
     print(f"trim_code_transistors = {code}")
     print(f"model_trimmed_error_mv = {(values[code_model] - bm.VREF_TARGET) * 1e3:.3f}")
     print(f"model_tempco_ppm = {bm.box_tempco_ppm(bm.TEMPS, model_at_code):.3f}")
+    print(f"model_noise_uv = {noise_uv:.3f}")
+    for name, uv in sorted(shares.items(), key=lambda kv: -kv[1]):
+        print(f"model noise source {name}: {uv:.3f} uVrms", file=sys.stderr)
 
 
 if __name__ == "__main__":

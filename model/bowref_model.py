@@ -189,7 +189,8 @@ class Offset:
         self.table = interpolate.RegularGridInterpolator(axes, grid, bounds_error=False, fill_value=None)
 
     def __call__(self, temp_c, current, cm):
-        return float(self.table([[temp_c, math.log(current), cm]])[0])
+        t, li, c = np.broadcast_arrays(np.asarray(temp_c, dtype=float), np.log(current), np.asarray(cm, dtype=float))
+        return self.table(np.stack([t, li, c], axis=-1).reshape(-1, 3)).reshape(t.shape)
 
 
 class Reference:
@@ -211,13 +212,14 @@ class Reference:
         self.vos = vos
 
     def rtap(self, code, temp_c):
-        return with_tc(self.rtap27[code], *self.rtap_tc[code], temp_c)
+        code = np.asarray(code)
+        return with_tc(self.rtap27[code], self.rtap_tc[code, 0], self.rtap_tc[code, 1], temp_c)
 
     def r2(self, temp_c):
         return with_tc(self.r2_27, *self.r2_tc, temp_c)
 
     def current(self, code, temp_c, draw=None):
-        """Stack B's mirror current I where the loop balances."""
+        """Stack B's mirror current I where the loop balances (Newton, one a draw)."""
         d = draw or {}
         rtap = self.rtap(code, temp_c) * d.get("rtap_scale", 1.0)
 
@@ -227,7 +229,15 @@ class Reference:
             topa = stack_sum(self.pnp, CURRENT_RATIO * i, UNITS_A, temp_c)
             return i * rtap - dv - self.vos(temp_c, i, topa) - d.get("vos", 0.0)
 
-        return optimize.brentq(balance, 0.5e-6, 30e-6, xtol=1e-15)
+        i = np.broadcast_to(0.33 / rtap, np.shape(balance(0.33 / rtap))).astype(float)
+        for _ in range(40):
+            f = balance(i)
+            slope = (balance(i * (1 + 1e-6)) - f) / (i * 1e-6)
+            step = f / slope
+            i = np.clip(i - step, 0.2 * i, 5 * i)
+            if np.max(np.abs(step / i)) < 1e-11:
+                return i
+        raise ModelError("the loop's current did not converge")
 
     def vref(self, code, temp_c, draw=None):
         d = draw or {}
@@ -235,7 +245,8 @@ class Reference:
         i_out = self.k_out(temp_c, i) * d.get("k_scale", 1.0) * i
         q = self.pnp if "xti_qc" not in d else dict(self.pnp, xti=self.pnp["xti"] + d["xti_qc"])
         veb_qc, _ = pnp_veb(q, i_out / UNITS_QC, temp_c)
-        return float(veb_qc + d.get("veb_qc", 0.0) + i_out * self.r2(temp_c) * d.get("r2_scale", 1.0))
+        v = veb_qc + d.get("veb_qc", 0.0) + i_out * self.r2(temp_c) * d.get("r2_scale", 1.0)
+        return float(v) if np.ndim(v) == 0 else v
 
     def trim(self, draw=None, temp_c=TRIM_TEMP):
         """Code whose VREF is nearest 1.200 V at the trim temperature, and every code's VREF."""
@@ -260,3 +271,131 @@ def box_tempco_ppm(temps, values):
     values = np.asarray(values, dtype=float)
     at_trim = values[np.argmin(np.abs(temps - TRIM_TEMP))]
     return (values.max() - values.min()) / (at_trim * (temps.max() - temps.min())) * 1e6
+
+
+#---- noise ---------------------------------------------------------------------------
+
+Q = 1.602176634e-19
+K_B = 1.380649e-23
+
+
+class Density:
+    """A noise density from its bench against bias and frequency, read in log-log."""
+
+    def __init__(self, bias, freq, psd):
+        bias, freq, psd = (np.asarray(x, dtype=float) for x in (bias, freq, psd))
+        self.biases = np.unique(bias)
+        self.freq = np.unique(freq)
+        if np.any(psd <= 0) or len(psd) != len(self.biases) * len(self.freq) or len(self.biases) < 2:
+            raise ModelError("a noise bench's grid is incomplete or holds a density that is not positive")
+        order = np.lexsort((freq, bias))
+        self.log_psd = np.log(psd[order]).reshape(len(self.biases), len(self.freq))
+
+    def __call__(self, current):
+        """The density over the bench's frequencies at this bias (linear in log bias)."""
+        x = np.log(current)
+        lb = np.log(self.biases)
+        k = int(np.clip(np.searchsorted(lb, x) - 1, 0, len(lb) - 2))
+        w = (x - lb[k]) / (lb[k + 1] - lb[k])
+        return np.exp((1 - w) * self.log_psd[k] + w * self.log_psd[k + 1])
+
+
+def vref_noise(ref, code, temp_c, unit40, unit80, amp, pnp):
+    """VREF noise density over the benches' frequencies, and each source's share.
+
+    The loop holds I Rtap = TOPA - TOPB + Vos, so every voltage in that sum reaches
+    VREF through gain = k (R2 + rQC) / Rtap; R2, QC and MOUT reach it directly. The
+    B4 branch's noise is cancelled in the ladder by G, which moves MOUT k times as far.
+    A stack's bottom junction gives its whole VEB noise (the pnp bench's); in the
+    junctions above it the base flicker current returns through the emitter below,
+    whose VEB moves the other way, so only their collector shot noise remains."""
+    i = float(ref.current(code, temp_c))
+    k = float(ref.k_out(temp_c, i))
+    vt = float(thermal_voltage(temp_c))
+    four_kt = 4 * K_B * (temp_c + KELVIN)
+    r_qc = ref.pnp["nf"] * vt / (k * i)
+    out = float(ref.r2(temp_c)) + r_qc
+    gain = k * out / float(ref.rtap(code, temp_c))
+    flat = np.ones_like(amp.freq)
+    shot = 2 * Q * vt * vt
+    sources = {
+        "amplifier": gain ** 2 * amp(i),
+        "Rtap": gain ** 2 * four_kt * float(ref.rtap(code, temp_c)) * flat,
+        "stack A junctions": gain ** 2 * (pnp(CURRENT_RATIO * i / UNITS_A) / UNITS_A
+                                          + (LEVELS - 1) * shot / (CURRENT_RATIO * i)),
+        "stack B junctions": gain ** 2 * (pnp(i / UNITS_B) / UNITS_B + (LEVELS - 1) * shot / i),
+        "stack A branches": gain ** 2 * LEVELS * CURRENT_RATIO * unit40(i) * (vt / (CURRENT_RATIO * i)) ** 2,
+        "stack B branches": gain ** 2 * (LEVELS - 1) * unit40(i) * (vt / i) ** 2,
+        "B4 branch": (k * out) ** 2 * unit80(i),
+        "MOUT": out ** 2 * CURRENT_RATIO * unit80(i),
+        "R2": four_kt * float(ref.r2(temp_c)) * flat,
+        "QC junctions": pnp(k * i / UNITS_QC) / UNITS_QC,
+    }
+    return amp.freq, sources
+
+
+def integrated_uv(freq, psd):
+    """rms over the frequencies given, integrated on a log grid."""
+    return float(np.sqrt(np.trapezoid(psd * freq, np.log(freq))) * 1e6)
+
+
+#---- mismatch ------------------------------------------------------------------------
+
+XTI_SIGMA_UNIT = 0.3
+GROUPS = ("stack A", "stack B", "QC", "blocks")
+
+
+def draw_mismatch(rng, n, sigma, groups=GROUPS):
+    """n mismatch draws: the block benches' sigmas, and each junction's XTI as the kit's
+    reference card documents it (parallel units average their draws)."""
+    zero = np.zeros(n)
+    blocks = "blocks" in groups
+    return {
+        "rho_scale": np.exp(rng.normal(0, sigma["ln_rho"], n)) if blocks else zero + 1,
+        "k_scale": 1 + rng.normal(0, sigma["k_rel"], n) if blocks else zero + 1,
+        "r2_scale": 1 + rng.normal(0, sigma["r2_rtap_rel"], n) if blocks else zero + 1,
+        "vos": rng.normal(0, sigma["vos_v"], n) if blocks else zero,
+        "veb_qc": rng.normal(0, sigma["veb_qc_v"], n) if blocks else zero,
+        "xti_a": rng.normal(0, XTI_SIGMA_UNIT / math.sqrt(UNITS_A), (LEVELS, n)) * ("stack A" in groups),
+        "xti_b": rng.normal(0, XTI_SIGMA_UNIT / math.sqrt(UNITS_B), (LEVELS, n)) * ("stack B" in groups),
+        "xti_qc": rng.normal(0, XTI_SIGMA_UNIT / math.sqrt(UNITS_QC), n) * ("QC" in groups),
+    }
+
+
+def search_codes(ref, draw, step_v):
+    """Each draw's code nearest 1.200 V at 27 C: a jump from code 16 by the nominal step,
+    then the better of the code and its two neighbours."""
+    v16 = ref.vref(np.full(len(draw["vos"]), 16), TRIM_TEMP, draw)
+    guess = np.clip(16 + np.rint((VREF_TARGET - v16) / step_v), 0, 31).astype(int)
+    candidates = [np.clip(guess + k, 0, 31) for k in (-1, 0, 1)]
+    values = np.array([ref.vref(c, TRIM_TEMP, draw) for c in candidates])
+    best = np.argmin(np.abs(values - VREF_TARGET), axis=0)
+    pick = np.arange(len(v16))
+    return np.array(candidates)[best, pick], values[best, pick], v16
+
+
+def monte_carlo(ref, rng, n, sigma, groups=GROUPS):
+    """Untrimmed error, trim code, trimmed error and box tempco of n draws."""
+    draw = draw_mismatch(rng, n, sigma, groups)
+    _, nominal = ref.trim()
+    step = float(nominal[17] - nominal[16])
+    codes, trimmed, untrimmed = search_codes(ref, draw, step)
+    sweep = np.array([ref.vref(codes, t, draw) for t in TEMPS])
+    at_trim = sweep[np.searchsorted(TEMPS, TRIM_TEMP)]
+    tempco = (sweep.max(axis=0) - sweep.min(axis=0)) / (at_trim * (TEMPS[-1] - TEMPS[0])) * 1e6
+    return {"untrimmed_mv": (untrimmed - VREF_TARGET) * 1e3, "code": codes,
+            "trimmed_mv": (trimmed - VREF_TARGET) * 1e3, "tempco_ppm": tempco}
+
+
+#---- tester procedure ----------------------------------------------------------------
+
+def tester_code(vref_v, temp_c, code_in_use, step_v, slope_v_per_c):
+    """Trim code from VREF measured on its pin at temp_c with code_in_use applied:
+    the reading is taken to 27 C along the nominal slope, then moved by whole steps."""
+    at_trim = vref_v - slope_v_per_c * (temp_c - TRIM_TEMP)
+    if not (math.isfinite(at_trim) and step_v > 0):
+        raise ModelError("the tester's reading or the step is not usable")
+    code = code_in_use + int(round((VREF_TARGET - at_trim) / step_v))
+    if not 0 <= code <= 31:
+        raise ModelError(f"VREF {vref_v * 1e3:.2f} mV needs code {code}, outside 0 to 31")
+    return code
