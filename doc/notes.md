@@ -197,3 +197,23 @@ development bench is named).
     reset only once its overrides count (powerup at tt: RSTN_L rises at 32.4 us, 6.8 uV
     before it). The powerup bench's forced window now ends at READYD's rise, which it
     reads, in place of RSTN_L's rise plus 2 us.
+38. **The model's first pnp fit missed VEB by up to 260 uV** (model_pnp, tt), with a
+    slope error that changed sign from -40 to 125 C. Cause: the fit had no reverse Early
+    term and a fixed knee current; the kit's card has VAR = 4.3 V (about 18% on IC at
+    0.65 V) and a knee that falls 0.25%/K. Fix: VAR and the knee's tc are fitted too:
+    12 uV at most over 0.1 to 15 uA and -40 to 125 C.
+39. **The model first agreed with the transistors within 0.48 mV only, rising with
+    temperature** (tt). Cause: the stack ratio and the amplifier's offset were taken at
+    the benches' 5 uA, while the loop runs 3.4 uA at -40 C and 8.8 uA at 125 C, and the
+    ratio falls 0.1% and the offset moves 60 uV over that span (A runs at 18 times B's
+    density, so the knee bends them apart). Fix: the core, amplifier and noise benches
+    sweep their bias over the loop's span, and the model reads each figure at its own
+    current: 0.05 mV at tt, 0.31 mV at worst (ff_hot, 125 C).
+40. **The model's first noise estimate was 20.5 uVrms against 15.4 from .noise** (tt).
+    Cause: every stack junction was given the pnp bench's whole VEB noise. In a
+    junction above the bottom one the base flicker current returns through the emitter
+    below, whose VEB moves the other way, so only the collector's shot noise is left;
+    the .noise run shows it (16 stack B units at 1.45 uV, the other 48 at 0.25 to
+    0.28 uV). Fix: the bottom junction of each stack and QC take the bench's density,
+    the others shot noise: 15.1 uVrms at tt, 16.0 at ss_cold, 13.9 at ff_hot against
+    .noise's 15.4, 16.0 and 14.6.
