@@ -46,7 +46,7 @@ of the BF and IS draws of the kit's own card (doc/notes.md, item 23).
        EN, TRIM[4:0], RUN, C[7:0] ─ bowref_logic5 (READY = RUN & EN & VDDL-good,
             delay, OVR/SEL forced off until READYD = READY + delay, tap-tree drivers, RSTN_L
             from READYD)
-       C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘          bowref_tport (not built yet)
+       TCK TDI TLAT ─ bowref_tport (VDDL) ─ C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘
        bowref_tbuf: input pairs tied for good to VBE, TOPA, TOPB; selection by
             switches in the tails' sources, shared load and second stage ─ TOUT
             (1 kOhm + 100 pF, sensed at TSENSE); off: all branches cut, TOUT pulled down
@@ -135,15 +135,17 @@ Two commands do all the set-up and the work:
     make typical     # the reference simulated at the typical corner (all 32 trim codes)
     .ci/run          # the tests: installs what they use, runs `make test`
 
-`make test` runs the measurement scripts' tests (tests/test_measure.py), builds the
-core's layout (`make layout`), then `signoff run signoff/core.toml` and
+`make test` runs the tests of the measurement, model and report scripts (tests/),
+builds the core's layout (`make layout`), then `signoff run signoff/core.toml` and
 `signoff run signoff/bowref.toml`. While designing, one bench at one corner:
 `make sim BENCH=noise CORNER=tt` (an unknown bench or corner stops with a message
 naming the valid ones). Longer runs, outside CI, record their results in doc/:
-`make tempco-mc` (the trimmed tempco over 50 mismatch samples at tt),
+`make model-yield` (the model's 10,000-draw Monte Carlo, trim search and tester
+procedure), `make tempco-mc` (the trimmed tempco over 50 mismatch samples at tt),
 `make mismatch-corners` (the untrimmed error and the trimmed tempco over mismatch at
 ss_cold and ff_hot) and `make crossings` (each block's short benches at the corner
-crossings).
+crossings). `make model CORNER=tt`, `make tport` and `make tport-flow` run the model,
+the test port's Icarus benches and its flow alone.
 
 ## Tools the project needs
 
@@ -153,26 +155,35 @@ crossings).
   the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
   that failed is on the pending list signoff/pending (each row with its best figure
   and reason), which `.ci/run` prints; it is not a sign-off.
-- ngspice 45 and the sky130A kit under $PDK_ROOT (g5v0d10v5 MOS,
-  pnp_05v5_W3p40L3p40, res_xhigh_po, cap_mim_m3_1); Magic (the layout script),
-  with netgen and KLayout for signoff's LVS and DRC; python3 (standard library only
-  for the tests), make. The layout picture (`make layout-png`) needs the klayout
-  Python module ($PYTHON_EXE); the datasheet's plots (`make plots`) need matplotlib.
-  Neither is part of the tests.
+- ngspice 45 (with its XSPICE d_cosim and Icarus bridge) and the sky130A kit under
+  $PDK_ROOT (g5v0d10v5 MOS, pnp_05v5_W3p40L3p40, res_xhigh_po, cap_mim_m3_1,
+  sky130_fd_sc_hd); Magic (the layout script), with netgen and KLayout for signoff's
+  LVS and DRC; Icarus Verilog (iverilog, vvp) for the test port's benches and the
+  mixed-signal top; Yosys and OpenROAD with the stock flow in $FLOW_HOME for the test
+  port's flow; python3 with numpy and scipy (the model; `.ci/run` installs them from
+  the package index where missing), make. The layout picture (`make layout-png`)
+  needs the klayout Python module ($PYTHON_EXE); the datasheet's plots (`make
+  plots`) need matplotlib. Neither is part of the tests.
 
 ## Files
 
 - spice/: the blocks (bowref_core, bowref_amp, bowref_startup, bowref_trim,
   bowref_logic5, bowref_ls, bowref_tbuf) and the parents. bowref_trim is generated
   by scripts/gen_trim.py (`make trim`), bowref_logic5 by scripts/gen_logic5.py.
+- rtl/: the test port bowref_tport in SystemVerilog; flow/: its flow script through
+  the stock OpenROAD flow, with its constraints.
+- model/: the model of the reference (bowref_model.py); benches/model_run.py builds
+  it from its block benches at a corner and checks it against the transistors.
 - layout/: the core's layout script (core.py) and its picture's (png.py).
 - benches/: the decks and command benches; benches/measure.py computes the figures
   that the command benches print.
-- tests/: the measurement module's tests and their cases; tests/faults/: the planted
-  faults, each a patch whose first lines call it a deliberate test bug.
+- tests/: the tests of the measurement, model, test-port and flow-report scripts, and
+  their cases (tests/cases/); tests/faults/: the planted faults, each a patch whose
+  first lines call it a deliberate test bug.
 - crossings/crossings.toml: the corner crossings (`make crossings`).
 - doc/datasheet.md: the datasheet; doc/plots/ and doc/bowref_core_layout.png: its
   pictures. doc/design_review.rst: the review table. doc/notes.md: design failures
-  met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md, doc/mismatch_corners.md: recorded
+  met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md, doc/mismatch_corners.md,
+  doc/model_yield.md: recorded
   runs, each written by the script named in its first lines.
 - signoff/pending: the one list of what is not met or not built yet.
