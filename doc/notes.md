@@ -197,3 +197,27 @@ development bench is named).
     reset only once its overrides count (powerup at tt: RSTN_L rises at 32.4 us, 6.8 uV
     before it). The powerup bench's forced window now ends at READYD's rise, which it
     reads, in place of RSTN_L's rise plus 2 us.
+
+## Mixed-signal top
+
+38. **RSTN_L pulsed high for about 0.1 us as VDD came back after a 20 us power
+    cycle, VDDL already up** (power_sequence, last sequence: 1.81 V at tt with VDD at
+    0.98 V, 1.63 V at ss_cold with VDD at 1.45 V, none at ff_hot; from a cold start it
+    stays under 0.6 V). Cause: the 5 V logic keeps its charge with VDD at 0. CD holds D
+    near 0.6 V, READYB sits below ground and the divider's VDD/2 node stays near 1.1 V,
+    so READYD follows VDD up through 1 V and the VDDL inverter reads it high before
+    READYB takes over. The register is cleared again as RSTN_L falls and C7..C5 and VREF
+    do not move, but the port leaves reset with VDD absent. Fix, not yet applied in
+    bowref_logic5: RSTN_L needs a VDD-present term that holds no charge. A trial with
+    XL's pull-down in series with an NMOS gated by VDD over a diode-connected NMOS
+    removed the pulse (14 uV at tt) but let RSTN_L reach 1.03 V during VDDL's own
+    ramp, so XL also needs a hold to VDDL while VDD is absent. An NMOS gated from the
+    divider's VDD/2 node did not help, since that node is charged too.
+39. **The co-simulated test port never left time 0** (first run of the macro netlist).
+    Cause: rtl/bowref_tport.sv carries no timescale, so Icarus counted whole seconds and
+    d_cosim never advanced it. Fix: each deck compiles it with a default timescale of
+    1 ns. A vvp that fails to load leaves C7..C0 at 0 without an error, so both benches
+    require the port to answer a shifted word. A second transient after a reset hangs
+    Icarus, so each deck holds one transient. The RTL clears on RSTN_L's falling edge
+    and held X from time 0, so RSTN_L enters the register through a VDDL inverter and is
+    inverted back: VDDL coming up with RSTN_L low is then a falling edge.
