@@ -2,24 +2,20 @@ bowref_amp open loop: gain, crossover, offset, common-mode range, supply current
 *-------------------------------------------------------------------------------
 * amp_ol.sp  bowref_amp alone, open loop
 *-------------------------------------------------------------------------------
-* G's DC point is held by a servo on INP with a 1e9 s time constant: closed at DC
-* (G sits at VDD - VSG of a 40/8 unit at 5 uA, where the core holds it), open from
-* 1e-9 Hz. INN stays at the common mode: a servo on INN would also drive the headroom
-* clamps, whose gate is INN, and latch the bench. G carries the mirror gates, 20 pF to VDD. The amplifier has its own supply
-* (vdda), so amp_idd_ua is its current alone; IBN comes from vaux as the core gives it.
-* amp_offset_mv: INN - INP at the servo's balance, the input offset (systematic at
-* nominal, with mismatch in the sampled row).
+* A servo on INP with a 1e9 s time constant holds G where the core would. The servo
+* must not act on INN, which also gates the headroom clamps, or the bench latches.
 .param vcmp = 2.6
 
+*---- supplies, IBN from the core's side ---------------------------------------
 vdda  vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 vaux  vaux 0 dc {vdd} pwl(0 0 10u {vdd})
 iibn  vaux ibn dc 5u pwl(0 0 10u 5u)
 
-*---- G's operating point: one 40/8 mirror unit at 5 uA -------------------------
+*---- G's operating point: one 40/8 mirror unit at 5 uA ------------------------
 xpr   gref gref vaux vaux sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 iref  gref 0 dc 5u pwl(0 0 10u 5u)
 
-*---- inputs: INN = vcm, INP = vcm - lowpass(G - gref) + ac ------------------------
+*---- inputs: INN = vcm, INP = vcm - lowpass(G - gref) + ac --------------------
 vcm   vcm  0 dc {vcmp}
 vinn  inn  vcm dc 0
 einp  sv   vcm fr f 1
@@ -29,16 +25,19 @@ csv   f    0   1
 rsr   gref fr  1e9
 csr   fr   0   1
 ven   en_b 0 dc 0
-cg    g    vdda 20p
+cg    g    vdda 20p $ mirror gates
 
 xamp  vdda 0 inp inn g ibn en_b bowref_amp
 
 .control
+* supply current
 tran 0.1u 40u
 meas tran iavg avg i(vdda) from=30u to=40u
 let amp_idd_ua = -iavg*1e6
 echo "amp_idd_ua = $&amp_idd_ua"
 
+
+* offset, gain, crossover, noise
 op
 let amp_offset_mv = (v(inn)-v(inp))*1e3
 let vsg_g = v(vaux)-v(g)
@@ -59,7 +58,7 @@ setplot noise2
 let amp_noise_uv = inoise_total*1e6
 echo "amp_noise_uv = $&amp_noise_uv"
 
-*---- common-mode range: gain at 1.4 V and 3.5 V ----------------------------------
+*---- common-mode range: gain at 1.4 V and 3.5 V -------------------------------
 alter vcm dc=1.4
 op
 ac dec 20 0.01 100

@@ -2,13 +2,9 @@ bowref core_dvbe: the core alone, TOPA - TOPB against 4 kT/q ln 24
 *-------------------------------------------------------------------------------
 * core_dvbe.sp  stack difference of the core alone
 *-------------------------------------------------------------------------------
-* A replica of the mirror unit, fed 5 uA, biases G through 20 kOhm in place of the
-* amplifier. The supply ramps in 10 us from 0 (uic); figures are averages over
-* 180 to 200 us. dvbe_excess_pct is TOPA - TOPB over 4 kT/q ln 24 at the run's
-* temperature, less one, in percent: one stack B unit more or less on a level moves it
-* by about 1 %.
+* One stack B unit more or less on a level moves dvbe_excess_pct by about 1 %.
 
-*---- supply and bias ----------------------------------------------------------
+*---- supply, G from a mirror replica ------------------------------------------
 VDD   vdd  0 pwl(0 0 10u {vdd})
 IREF  gref 0 pwl(0 0 10u 5u)
 XMR   gref gref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -17,7 +13,7 @@ REN   en_b 0    1k
 
 XCORE vdd 0 g gc topa topb xb vbe vref qce ibn isu en_b bowref_core
 
-*---- next stages: Rtap16 and R2 of the trim ladder, the amplifier's tail diode, RD
+*---- next stages: Rtap16 and R2 of the trim ladder, the amplifier's tail diode, RD 
 XRT1  xb   rt1  0 sky130_fd_pr__res_xhigh_po w=8 l=64.64
 XRT2  rt1  rt2  0 sky130_fd_pr__res_xhigh_po w=8 l=64.64
 XRT3  rt2  rt3  0 sky130_fd_pr__res_xhigh_po w=8 l=64.64

@@ -1,11 +1,15 @@
 bowref idd: supply current, test mode off, from a transient
-* VDD and VDDL ramp in 10 us; EN tied to VDD; TRIM = 16; the test port's latch all 0.
-* idd_ua = VDD plus VDDL current averaged over 190..200 us.
+*-------------------------------------------------------------------------------
+* idd.sp  supply current, test mode off
+*-------------------------------------------------------------------------------
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
+* EN high, trim 16, test port idle
 XDUT vdd 0 vddl vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p

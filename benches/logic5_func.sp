@@ -1,19 +1,10 @@
 * logic5_func: function, power-up order and static current of bowref_logic5
-* Four copies, each on its own supplies so its current is read alone:
-*  A normal power-up (VDD and VDDL ramp together), then trim codes through both paths, the three
-*    test-mux selects, EN low 85-95 us (READYD clears at once, restarts its delay), RUN low at 125 us
-*  B VDDL late: VDDL absent until 30 us (slow 20 us ramp, so the trip reads static), away again
-*    90-110 us (RSTN_L low, READYD only a delay
-*    after VDDLG each time)
-*  C C7..C5 high from power-up: OVR and SEL must stay off (T = TRIM, no select) until READYD
-*  D VDD late: VDDL up first, VDD ramps at 20-30 us (RSTN_L low while VDD is absent)
-* Prints: logic5_errors (wrong outputs at sampled instants, plus points in C's power-up where an
-* override or select is on before READYD), ready_delay_us (A: READY to READYD), vddl_late_delay_us
-* (B: VDDLG to READYD), vddlg_rise_v / vddlg_fall_v (B: VDDL where VDDLG switches on its ramps),
-* vddlg_dc_v / vddlg_dc_dn_v (E: static threshold, VDDL swept up / down at DC), and
-* logic5_idd_ua (largest VDD + VDDL current over the steady windows of A..D).
+*-------------------------------------------------------------------------------
+* logic5_func.sp  bowref_logic5 function, power-up order, current
+*-------------------------------------------------------------------------------
+* Each copy has its own supplies, so its current is read alone.
 
-* ---- supplies
+*---- supplies -----------------------------------------------------------------
 vdda  vdda  0 pwl(0 0 10u {vdd})
 vddla vddla 0 pwl(0 0 10u {vddl})
 vddb  vddb  0 pwl(0 0 10u {vdd})
@@ -22,12 +13,13 @@ vddc  vddc  0 pwl(0 0 10u {vdd})
 vddlc vddlc 0 pwl(0 0 10u {vddl})
 vddd  vddd  0 pwl(0 0 20u 0 30u {vdd})
 vddld vddld 0 pwl(0 0 1u {vddl})
-* a 0/VDD input that follows the 10 us ramp and stays high
+* logic high
 vhi   hi    0 pwl(0 0 10u {vdd})
 vhid  hid   0 pwl(0 0 20u 0 30u {vdd})
 
-* ---- A: TRIM 22 (10110) then 9 (01001) at 35 us; C7 45-75 us with C = 13 (01101), 18 (10010) at 65;
-*      SEL 01 at 55, 10 at 65, 11 at 75; EN low 85-95 us; RUN low from 125 us
+*---- A: normal power-up -------------------------------------------------------
+* TRIM 22, 9 from 35 us; override 45-75 us, C 13, 18 from 65 us
+* SEL 01 at 55 us, 10 at 65 us, 11 at 75 us; EN low 85-95 us; RUN low from 125 us
 vena  ena  0 pwl(0 0 10u {vdd} 85u {vdd} 85.01u 0 95u 0 95.01u {vdd})
 vruna runa 0 pwl(0 0 10u {vdd} 125u {vdd} 125.01u 0)
 vtra  tra  0 pwl(0 0 10u {vdd} 35u {vdd} 35.01u 0)
@@ -40,29 +32,29 @@ vcma  cma  0 pwl(0 0 45u 0 45.01u {vdd} 65u {vdd} 65.01u 0)
 xa vdda 0 vddla ena runa tra trb tra tra trb c7a c6a c5a cha cma cma cha cma
 + t4a t3a t2a t1a t0a tb4a tb3a tb2a tb1a tb0a s2a s1a s0a sb2a sb1a sb0a bena enba rstna bowref_logic5
 
-* ---- B: TRIM 1, C all 0, EN = RUN = 1
+*---- B: VDDL late and away 90-110 us, TRIM 1 ----------------------------------
 xb vddb 0 vddlb hi hi 0 0 0 0 hi 0 0 0 0 0 0 0 0
 + t4b t3b t2b t1b t0b tb4b tb3b tb2b tb1b tb0b s2b s1b s0b sb2b sb1b sb0b benb enbb rstnb bowref_logic5
 
-* ---- C: TRIM 24 (11000), C7..C5 = 1 and C4..C0 = 7 (00111) from power-up
+*---- C: TRIM 24, C7..C5 high and C 7 from power-up ----------------------------
 xc vddc 0 vddlc hi hi hi hi 0 0 0 hi hi hi 0 0 hi hi hi
 + t4c t3c t2c t1c t0c tb4c tb3c tb2c tb1c tb0c s2c s1c s0c sb2c sb1c sb0c benc enbc rstnc bowref_logic5
 
-* ---- E: static VDDLG threshold (a .dc of VDDL after the transient; its supplies carry dc values)
+*---- E: static VDDLG threshold, a .dc after the transient ---------------------
 vdde  vdde  0 dc {vdd} pwl(0 0 10u {vdd})
 vddle vddle 0 dc 0 pwl(0 0 10u {vddl})
 vhie  hie   0 dc {vdd} pwl(0 0 10u {vdd})
 xe vdde 0 vddle hie hie 0 0 0 0 0 0 0 0 0 0 0 0 0
 + t4e t3e t2e t1e t0e tb4e tb3e tb2e tb1e tb0e s2e s1e s0e sb2e sb1e sb0e bene enbe rstne bowref_logic5
 
-* ---- D: VDD late; TRIM 0, C 0
+*---- D: VDD late, TRIM 0 ------------------------------------------------------
 xd vddd 0 vddld hid hid 0 0 0 0 0 0 0 0 0 0 0 0 0
 + t4d t3d t2d t1d t0d tb4d tb3d tb2d tb1d tb0d s2d s1d s0d sb2d sb1d sb0d bend enbd rstnd bowref_logic5
 
 .control
 set noaskquit
 tran 10n 145u
-* ---- figures read on the raw transient
+* delays, trip levels, currents
 meas tran try_a  when v(xa.ready)=2.5 rise=1
 meas tran trd_a  when v(xa.readyd)=2.5 rise=1
 meas tran tlg_b  when v(xb.vddlg)=2.5 rise=1
@@ -109,22 +101,22 @@ echo "logic5_idd_ua = $&logic5_idd_ua"
 echo "idd_vdd_absent_ua = $&idd_vdd_absent_ua"
 print iw
 
-* ---- sampled checks on a 10 ns grid
+* sampled checks, 10 ns grid
 linearize
 let dt = time[1] - time[0]
 let sv = v(vdda)
 let sl = v(vddla)
 let svp = sv + 1m
 let slp = sl + 1m
-* bus codes: bit = output above half its supply
+* bus codes
 let ta = (v(t4a) gt sv/2)*16 + (v(t3a) gt sv/2)*8 + (v(t2a) gt sv/2)*4 + (v(t1a) gt sv/2)*2 + (v(t0a) gt sv/2)
 let tba = (v(tb4a) gt sv/2)*16 + (v(tb3a) gt sv/2)*8 + (v(tb2a) gt sv/2)*4 + (v(tb1a) gt sv/2)*2 + (v(tb0a) gt sv/2)
 let sa = (v(s2a) gt sv/2)*4 + (v(s1a) gt sv/2)*2 + (v(s0a) gt sv/2)
 let sba = (v(sb2a) gt sv/2)*4 + (v(sb1a) gt sv/2)*2 + (v(sb0a) gt sv/2)
 let ma = (v(bena) gt sv/2)*4 + (v(enba) gt sv/2)*2 + (v(rstna) gt sl/2)
-* outputs between 20 % and 80 % of their supply (not a valid level)
+* invalid levels, 20 % to 80 % of supply
 let mida = (abs(v(t4a)/svp-0.5) lt 0.3) + (abs(v(t0a)/svp-0.5) lt 0.3) + (abs(v(tb4a)/svp-0.5) lt 0.3) + (abs(v(tb0a)/svp-0.5) lt 0.3) + (abs(v(s2a)/svp-0.5) lt 0.3) + (abs(v(s0a)/svp-0.5) lt 0.3) + (abs(v(bena)/svp-0.5) lt 0.3) + (abs(v(rstna)/slp-0.5) lt 0.3)
-* A: sample time, T code, S code (S2 S1 S0), BEN EN_B RSTN_L
+* A: time, T, S2..S0, BEN EN_B RSTN_L
 compose ka_t values 30u 40u 50u 60u 70u 80u 86u 96u 122u 126u 138u
 compose ka_c values 22  9   13  13  18  9   9   9   9    9    9
 compose ka_s values 0   0   0   1   2   4   0   0   4    0    0
@@ -139,8 +131,7 @@ while k lt length(ka_t)
   let k = k + 1
 end
 let err_a = err
-* B: VDDL late. code = 2 READYD (inner) + RSTN_L (against nominal VDDL); T = 1. Both still low
-* 1 us after each VDDLG rise; RSTN_L rises with READYD, a delay later
+* B: READYD and RSTN_L still low 1 us after each VDDLG rise
 let svb = v(vddb)
 let lnom = vecmax(v(vddla))
 let tb = (v(t4b) gt svb/2)*16 + (v(t3b) gt svb/2)*8 + (v(t2b) gt svb/2)*4 + (v(t1b) gt svb/2)*2 + (v(t0b) gt svb/2)
@@ -157,7 +148,7 @@ while k lt length(kb_t)
   let k = k + 1
 end
 let err_b = err - err_a
-* C: in the power-up (VDD above 2 V, up to 40 us) no override or select before READYD
+* C: no override or select before READYD
 let svc = v(vddc)
 let rdc = v(xc.readyd)  gt  svc/2
 let onc = (v(s2c) gt svc/2) + (v(benc) gt svc/2) + (v(t0c) gt svc/2) + (v(tb4c) gt svc/2) + (v(tb3c) gt svc/2)
@@ -165,14 +156,14 @@ let winc = (svc  gt  2) * (time  lt  40u)
 let viol = (onc  gt  0.5) * (rdc  lt  0.5) * winc
 let err = err + mean(viol) * length(viol)
 let tc = (v(t4c) gt svc/2)*16 + (v(t3c) gt svc/2)*8 + (v(t2c) gt svc/2)*4 + (v(t1c) gt svc/2)*2 + (v(t0c) gt svc/2)
-* before READYD (VDD up, at 11 us) T = TRIM = 24; after it (40 us) T = C = 7, S2 and BEN on
+* C: T = TRIM at 11 us, T = C with S2 and BEN at 40 us
 let i = floor(11u / dt + 0.5)
 let pre_c = rdc[i]
 let err = err + (abs(tc[i] - 24)  gt  0.5) * (rdc[i]  lt  0.5)
 let i = floor(40u / dt + 0.5)
 let err = err + (abs(tc[i] - 7)  gt  0.5) + (v(s2c)[i]  lt  svc[i]/2) + (v(benc)[i]  lt  svc[i]/2) + (v(rstnc)[i]  lt  lnom/2)
 let err_c = err - err_a - err_b
-* D: VDD absent at 10 us: RSTN_L low; VDD up at 60 us: RSTN_L high
+* D: RSTN_L low without VDD, high once VDD is up
 let i = floor(10u / dt + 0.5)
 let err = err + (v(rstnd)[i]  gt  0.2 * lnom)
 let i = floor(60u / dt + 0.5)
@@ -183,7 +174,7 @@ echo "errors_a = $&err_a"
 echo "errors_b = $&err_b"
 echo "errors_c = $&err_c"
 echo "c_readyd_at_11us = $&pre_c"
-* ---- static VDDLG threshold, DUT E: VDDL swept up and down at DC
+* E: VDDL swept up and down
 dc vddle 0.8 1.8 1m
 meas dc vddlg_dc_v when v(xe.vddlg)=$hvs rise=1
 echo "vddlg_dc_v = $&vddlg_dc_v"

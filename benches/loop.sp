@@ -1,14 +1,13 @@
 bowref loop: loop gain broken at the amplifier's INP, 100 pF on VREF, trim code 16
-* The amplifier's INP is a MOS gate, so a series AC source between the ladder tap T
-* and INP breaks the loop without loading it. The amplifier sees the difference
-* INP - INN, and INN = TOPA moves with G too (stack A's branches are in the loop), so
-* the loop gain is that of the difference: -(v(t) - v(topa)) / (v(ta) - v(topa)).
-* pm_deg: 180 + phase at the unity-gain frequency; gm_db: -gain where the phase
-* crosses -180; ugf_hz: the crossover.
+*-------------------------------------------------------------------------------
+* loop.sp  error amplifier loop gain and margins
+*-------------------------------------------------------------------------------
+* INN = TOPA moves with G as well, because stack A is inside the loop, so the loop
+* gain is taken on the difference INP - INN.
 .include $ROOT/benches/ac_path.inc
 VDD vdd 0 {vdd}
 XP vdd 0 vref t ta 0 bowref_acpath
-VBRK ta t dc 0 ac 1
+VBRK ta t dc 0 ac 1 $ break at INP
 CL vref 0 100p
 .nodeset v(xp.g)={vdd-1.3}
 .control
@@ -26,6 +25,7 @@ let dcg = lgdb[0]
 echo "loop_dc_gain_db = $&dcg"
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
+* gain margin
 meas ac f180 when lgph=-180 fall=1
 meas ac g180 find lgdb at=f180
 let gm_db = -g180

@@ -1,21 +1,19 @@
 bowref ls_func: bowref_ls function, delay, static current, VDDL-absent state
-* Sequence: 0-10 us VDD ramps with VDDL = 0 and IN = 0 (the VDDL-absent state is read
-* at 18 us); 20-30 us VDDL ramps; from 40 us IN toggles every 4 us (1 ns edges).
-* Figures:
-*   ls_errors      count of wrong OUT/OUTB levels at 8 check points (2 us after each edge)
-*   ls_delay_ns    worst IN 50% -> OUT/OUTB 50% delay over rising and falling IN
-*   ls_idd_na      worst static VDD + VDDL current, averaged 1 us before an edge, IN = 0 and 1
-*   ls_vddl0_out_v OUT with VDD up and VDDL = 0 (0 = the preferred state)
+*-------------------------------------------------------------------------------
+* ls_func.sp  level shifter function, delay, current
+*-------------------------------------------------------------------------------
+* VDD first, VDDL from 20 us, IN toggling from 40 us
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 20u 0 30u {vddl})
 VIN in 0 pwl(0 0 40u 0 40.001u {vddl} 44u {vddl} 44.001u 0 48u 0 48.001u {vddl} 52u {vddl} 52.001u 0
 + 56u 0 56.001u {vddl} 60u {vddl} 60.001u 0 64u 0 64.001u {vddl} 68u {vddl} 68.001u 0 72u 0)
 XDUT vdd vddl 0 in out outb bowref_ls
-* load: a few 5 V logic inputs
+* a few 5 V logic inputs
 COUT out 0 10f
 COUTB outb 0 10f
 .control
 tran 2n 72u
+* VDDL absent
 meas tran vddl0_out find v(out) at=18u
 meas tran vddl0_outb find v(outb) at=18u
 * delays: first rising and first falling IN edge
@@ -31,7 +29,7 @@ meas tran idd_hi avg i(vdd) from=43u to=44u
 meas tran iddl_hi avg i(vddl) from=43u to=44u
 meas tran idd_lo avg i(vdd) from=47u to=48u
 meas tran iddl_lo avg i(vddl) from=47u to=48u
-* level checks, 2 us after each edge: OUT should equal IN
+* levels 2 us after each edge
 meas tran o1 find v(out) at=42u
 meas tran o2 find v(out) at=46u
 meas tran o3 find v(out) at=50u

@@ -1,25 +1,22 @@
 bowref mux: VREF movement while the test mux switches (finding R3) and TBUF current (R10)
-* The test port's latch (C7..C0, 1.8 V pins) selects, with OVR = 0: off until 150 us,
-* VBE at 150 us, TOPA at 300 us, TOPB at 450 us, off at 600 us (both SEL bits switch
-* together, as the latch's outputs do). VREF before an event is its average over the
-* 5 us before it; vref_move_uv is the largest |VREF - before| in the 100 us after any
-* event. TOUT drives the tester load, 1 kOhm + 100 pF, returned to the tester's ground.
-* The macro's VSS returns through VSSM, so i(VSSM) is all the macro's current into its
-* ground, the TOUT pull-down's included: mux_vss_peak_ua is its peak above the idle
-* current before the first event. It holds the logic's and level shifters' switching
-* spikes (ns long) too, so the test buffer's own current is held by its own bench
-* (tbuf_func, row tbuf_current); this figure is printed for the datasheet.
+*-------------------------------------------------------------------------------
+* mux.sp  VREF movement while the test mux switches
+*-------------------------------------------------------------------------------
+* mux_vss_peak_ua includes the switching spikes of the logic and level shifters, so it
+* is printed only. The test buffer's own current comes from tbuf_func.
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
-VSSM vssm 0 0
-* SEL = C6 C5: 00 -> 01 -> 10 -> 11 -> 00
+VSSM vssm 0 0 $ macro ground return
+* SEL 00, 01, 10, 11, 00 every 150 us
 VC6 c6n 0 pwl(0 0 300u 0 300.01u 1 600u 1 600.01u 0)
 VC5 c5n 0 pwl(0 0 150u 0 150.01u 1 300u 1 300.01u 0 450u 0 450.01u 1 600u 1 600.01u 0)
 EC6 c6 0 vol='v(vddl)*v(c6n)'
 EC5 c5 0 vol='v(vddl)*v(c5n)'
 XDUT vdd vssm vddl vdd vdd 0 0 0 0 0 c6 c5 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p
@@ -47,6 +44,7 @@ foreach te 150 300 450 600
   echo "event $te us tout_v $&tb"
 end
 echo "vref_move_uv = $&worst"
+* macro ground current above idle
 meas tran i0 avg i(VSSM) from=140u to=150u
 meas tran ipk max i(VSSM) from=150u to=700u
 let mux_vss_peak_ua = (ipk - i0)*1e6

@@ -1,12 +1,10 @@
 *-------------------------------------------------------------------------------
 * pnp_mismatch.inc  pnp_05v5_W3p40L3p40 with the documented XTI draw
 *-------------------------------------------------------------------------------
-* The kit's combined card draws BF and IS for each instance but ties XTI to the
-* IS draw (5 x (1 + mm_is), sigma 0.011). The statistics block of the kit's
-* reference card gives XTI its own draw, xti_slope with sigma 0.06 scaled by 5,
-* so 0.3 a unit. This copy of the card keeps the combined card's BF and IS draws
-* and its every nominal value, and draws XTI on its own with that sigma. With
-* MC_MM_SWITCH at 0 it is the kit's device exactly.
+* The kit's combined card ties XTI to the IS draw (sigma 0.011), while its reference
+* card's statistics give XTI a draw of its own, sigma 0.3 a unit. This copy keeps the
+* combined card's values and BF and IS draws and adds that XTI draw. With
+* MC_MM_SWITCH at 0 it is the kit's device.
 
 .subckt bowref_pnp_w3p40_mm c b e mult=1
 .param dkispp5x  = 1.0046e+00

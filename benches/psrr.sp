@@ -1,5 +1,7 @@
 bowref psrr: VREF / VDD at 1 kHz, 100 pF on VREF, trim code 16
-* psrr_1k_db = -20 log10 |v(vref)/v(vdd)| at 1 kHz. Also printed: at 100 Hz and 10 kHz.
+*-------------------------------------------------------------------------------
+* psrr.sp  VREF supply rejection
+*-------------------------------------------------------------------------------
 .include $ROOT/benches/ac_path.inc
 VDD vdd 0 dc {vdd} ac 1
 XP vdd 0 vref t t 0 bowref_acpath

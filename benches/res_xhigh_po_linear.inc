@@ -1,17 +1,14 @@
-* sky130_fd_pr__res_xhigh_po with a linear body, for the benches of the whole
-* reference (benches/linres_run.py, benches/noise_run.py): ngspice drops the kit's
-* resistor's temperature coefficient and thermal noise, and its behavioural body stops
-* operating points and transients (doc/notes.md, items 6 and 7). The kit's body is a behavioural resistor (its value
-* depends on v(t1,t2) and v(sub,r1)), and ngspice gives such a resistor neither the
-* model's tc1/tc2 nor noise. Here the body is the same value at zero bias, with the
-* kit's own tc1, tc2 and tnom, so it is linear, temperature-dependent and noisy.
-* Dropped: the voltage coefficients (under 0.1% at the few hundred mV across any
-* bowref resistor). Heads, parasitic capacitance and mismatch are the kit's, unchanged.
-* A command bench renames the kit's resistor to this one in its copy of the cells'
-* netlist (benches/cmdbench.py) and includes this after the kit's models.
+*-------------------------------------------------------------------------------
+* res_xhigh_po_linear.inc  res_xhigh_po with a linear body
+*-------------------------------------------------------------------------------
+* ngspice gives the kit's behavioural body neither its tc1/tc2 nor thermal noise, and
+* the body stalls operating points and transients of the whole reference. This body
+* has the kit's value at zero bias and its own tc1, tc2 and tnom. The voltage
+* coefficients are dropped (under 0.1 % across any bowref resistor). Heads, parasitic
+* capacitance and mismatch are the kit's. Include it after the kit's models.
 .subckt bowref_res_xhigh_po_lin r0 r1 sub mult=1
 + w=1 l=1
-* parameters, one a line (the kit's own expressions)
+* the kit's own expressions
 .param leff = {l-0.0592}
 .param weff = {w-0.056+2*sw_polycd}
 .param rhead0 = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)}

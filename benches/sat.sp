@@ -1,21 +1,21 @@
 bowref sat: saturation margin of the core's mirrors and cascodes, from node voltages
-* The whole reference (bowref_analog, TRIM 16) settles by 200 us. Two replica devices
-* then measure where saturation ends at the operating bias: a main unit (pfet W=40
-* L=8) whose gate follows G and source VDD, and a cascode unit (W=40 L=4) whose gate
-* follows GC and source follows the A4 main's drain. From 200 to 400 us each
-* replica's VSD is swept from 0 to 3 V; its knee is the VSD where its current is 5%
-* below its current at the operating VSD. The margins are operating VSD minus knee,
-* for the highest branches (A4 into TOPA, B4 into XB), mains and cascodes:
-* sat_margin_mv is the smallest (own row: at least 100 mV, the architecture's budget).
+*-------------------------------------------------------------------------------
+* sat.sp  saturation margin of the core's mirrors
+*-------------------------------------------------------------------------------
+* Replicas biased by the live nodes sweep VSD after settling. The knee is where the
+* current falls 5 % below its value at the operating VSD.
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
 XDUT vdd 0 vddl vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p
-* replicas, biased by the live nodes (the sweep starts after settling)
+
+*---- replicas, main and cascode -----------------------------------------------
 VSW sw 0 pwl(0 0 200u 0 400u 3)
 EGM gm 0 xdut.g 0 1
 EDM dm 0 vol='v(vdd) - v(sw)'
@@ -29,6 +29,7 @@ XRC dci gcr scr vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.
 .control
 save v(vdd) v(sw) i(VIM) i(VIC) v(xdut.xref.xcore.ma4_1) v(xdut.xref.xcore.mb4_1) v(xdut.xref.topa) v(xdut.xref.xb) v(xdut.g) v(xdut.gc)
 tran 0.2u 400u uic
+* operating VSD of the A4 and B4 branches
 let sdm_a4 = v(vdd)-v(xdut.xref.xcore.ma4_1)
 let sdm_b4 = v(vdd)-v(xdut.xref.xcore.mb4_1)
 let sdc_a4 = v(xdut.xref.xcore.ma4_1)-v(xdut.xref.topa)
@@ -39,6 +40,7 @@ meas tran vsdc_a4 find sdc_a4 at=199u
 meas tran vsdc_b4 find sdc_b4 at=199u
 let im = -i(VIM)
 let ic = -i(VIC)
+* knees
 meas tran imop find im when v(sw)=$&vsdm_a4
 meas tran icop find ic when v(sw)=$&vsdc_b4
 let im95 = 0.95*imop

@@ -1,16 +1,18 @@
 bowref startup: VREF settling from the start of a 10 us VDD ramp, EN tied to VDD
-* bowref_analog's two parts are instanced here so that the start-up block has its
-* own 0 V supply probe (VSU). Final VREF is its average over 190..200 us.
-* settle_us: the last time |VREF - final| crosses 1% of final (from the ramp's start).
-* startup_ua: the start-up block's supply current averaged over 190..200 us.
-* vref_peak_v: the highest VREF (own row: overshoot, finding R7).
+*-------------------------------------------------------------------------------
+* startup.sp  VREF settling after a 10 us supply ramp
+*-------------------------------------------------------------------------------
+* bowref_analog is built here from its two parts, so the start-up block gets its own
+* supply probe.
 .include $ROOT/spice/bowref_ref.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
 VSU vdd vdd_su 0
-* i(VSU) > 0: current from vdd into the start-up block
+* start-up supply probe
 XREF vdd 0 vddl vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 run g gc isu en_b vref tout rstn bowref_ref
 XSU vdd_su 0 g gc isu en_b run bowref_startup
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p

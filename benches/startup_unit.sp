@@ -1,19 +1,17 @@
 bowref_startup unit bench: the real core, amplifier and trim ladder (code 16) with the start-up block
-* 10 us supply ramp from 0 (uic: every node starts at 0 V, so no operating point is solved), EN_B low; at 150 us an EN-low pulse (EN_B high) of 2 us, then restart.
-* The start-up block has its own supply probe VSU and the ISU line its own ammeter VISU.
-* su_settle_us: last time |VREF - final| crosses 1 % of final before the pulse (from the ramp's start)
-* su_ua: start-up block supply current averaged over 140..150 us (into the block: +i(VSU))
-* su_vref_peak_v: highest VREF before the pulse;  su_run: RUN / VDD at 149 us
-* su_release_frac: ISU current when the pulls release (PE falls), over its final value
-* su_restart_us: settling (1 %) after EN_B falls again at 152 us;  su_run_end: RUN / VDD at 300 us
+*-------------------------------------------------------------------------------
+* startup_unit.sp  start-up block with core, amplifier, ladder
+*-------------------------------------------------------------------------------
 VDD vdd 0 pwl(0 0 10u {vdd})
-VSU vdd vdd_su 0
+VSU vdd vdd_su 0 $ start-up supply probe
+* EN_B high 150-152 us
 VEN en_b 0 pwl(0 0 150u 0 150.01u {vdd} 152u {vdd} 152.01u 0)
-* trim code 16 = 10000 (T4 high, TB4 low; lower bits 0: Tk low, TBk high), levels from VDD
+
+* trim code 16
 XCORE vdd 0 g gc topa topb xb vbe vref qce ibn isu_c en_b bowref_core
 XAMP vdd 0 t topa g ibn en_b bowref_amp
 XTRIM xb topb t vref qce vdd 0 0 0 0 0 vdd vdd vdd vdd vdd 0 bowref_trim
-VISU isu_c isu 0
+VISU isu_c isu 0 $ ISU probe
 XSU vdd_su 0 g gc isu en_b run bowref_startup
 CL vref 0 100p
 .control
@@ -28,8 +26,10 @@ meas tran vpk2 max v(vref) from=152u to=300u
 meas tran vrun find v(run) at=149u
 meas tran vddf find v(vdd) at=149u
 meas tran vrun2 find v(run) at=300u
+* ISU when the pulls release
 meas tran trel when v(xsu.pe)=2 fall=1
 meas tran isu_rel find i(VISU) at=trel
+* settling before the pulse and after the restart
 let dev = abs(v(vref) - vf)/vf
 meas tran tset when dev=0.01 cross=last from=0 to=150u
 let dev2 = abs(v(vref) - vf2)/vf2

@@ -1,21 +1,13 @@
 bowref tbuf_func: bowref_tbuf selections, accuracy, settling, supply current, stability
-* Core nodes are ideal sources at typical levels: VBE 0.75, TOPA 3.0, TOPB 2.7 V.
-* Sequence (selection events, 10 ns edges): VDD ramps 0-10 us; off to 40 us;
-* VBE 40-290 us; TOPA 290-540 us; TOPB 540-790 us; off 790-920 us.
-* In each selection, 130 us after the event, the selected input steps +10 mV (1 ns) for
-* the small-signal step response (overshoot = stability into 1 kOhm + 100 pF).
-* Figures:
-*   tbuf_err_{vbe,topa,topb}_mv  |TOUT - input| averaged over the last 10 us of each selection
-*   tbuf_settle_us   worst time from a selection to TOUT staying within 1 mV of its final value
-*   tbuf_ipeak_ua    largest VDD current plus current into TOUT (pull-down), any instant
-*   tbuf_ioff_ua     VDD current with BEN low (30-40 us and 910-920 us, worst), averaged 10 us
-*   tbuf_ovs_pct     worst overshoot of the 10 mV step response
-*   tbuf_pd_ua       largest current into TOUT (the pull-down draining the load) after BEN falls
+*-------------------------------------------------------------------------------
+* tbuf_func.sp  test buffer selections, accuracy, settling, current
+*-------------------------------------------------------------------------------
 VDD vdd 0 pwl(0 0 10u {vdd})
+* core nodes at typical levels, each stepping 10 mV 130 us into its selection
 VVBE vbe 0 pwl(0 0.75 170u 0.75 170.001u 0.76)
 VTOPA topa 0 pwl(0 3.0 420u 3.0 420.001u 3.01)
 VTOPB topb 0 pwl(0 2.7 670u 2.7 670.001u 2.71)
-* select pattern (0/1), scaled to VDD
+* off, VBE, TOPA, TOPB, off
 VC0 c0 0 pwl(0 0 40u 0 40.01u 1 290u 1 290.01u 0)
 VC1 c1 0 pwl(0 0 290u 0 290.01u 1 540u 1 540.01u 0)
 VC2 c2 0 pwl(0 0 540u 0 540.01u 1 790u 1 790.01u 0)
@@ -28,12 +20,13 @@ BSB1 sb1 0 v=v(vdd)*(1-v(c1))
 BSB2 sb2 0 v=v(vdd)*(1-v(c2))
 BEN ben 0 v=v(vdd)*v(ce)
 XDUT vdd 0 vbe topa topb tout tout s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
-* tester load: 1 kOhm + 100 pF, with an ammeter
+* tester load
 VSNS tout tl 0
 RT tl tc 1k
 CT tc 0 100p
 .control
 tran 0.1u 920u 0 0.1u
+* errors over the last 10 us of each selection
 meas tran ev avg v(tout) from=280u to=290u
 meas tran ea avg v(tout) from=530u to=540u
 meas tran eb avg v(tout) from=780u to=790u
@@ -43,7 +36,7 @@ meas tran ib avg v(topb) from=780u to=790u
 let tbuf_err_vbe_mv = abs(ev - iv)*1000
 let tbuf_err_topa_mv = abs(ea - ia)*1000
 let tbuf_err_topb_mv = abs(eb - ib)*1000
-* settling: last instant, before the step, at which |TOUT - final| > 1 mV; final = TOUT just before the step
+* settling to 1 mV
 meas tran fv avg v(tout) from=160u to=170u
 meas tran fa avg v(tout) from=410u to=420u
 meas tran fb avg v(tout) from=660u to=670u
@@ -64,12 +57,13 @@ if s3 gt sm
   let sm = s3
 end
 let tbuf_settle_us = sm*1e6
-* supply: VDD current plus current into TOUT (the pull-down's), each instant
+* supply and pull-down current
 let iin = -i(vsns)
 let itot = -i(vdd) + iin*(iin gt 0)
 let tbuf_ipeak_ua = vecmax(itot)*1e6
 let pdw = iin * (time ge 790u)
 let tbuf_pd_ua = vecmax(pdw)*1e6
+* off current
 meas tran ioff1 avg i(vdd) from=30u to=40u
 meas tran ioff2 avg i(vdd) from=910u to=920u
 let io = abs(ioff1)
@@ -80,7 +74,7 @@ let tbuf_ioff_ua = io*1e6
 meas tran ion_v avg i(vdd) from=160u to=170u
 meas tran ion_a avg i(vdd) from=410u to=420u
 meas tran ion_b avg i(vdd) from=660u to=670u
-* step response overshoot (10 mV steps at 150, 400, 650 us)
+* step overshoot
 meas tran mv max v(tout) from=170u to=280u
 meas tran ma max v(tout) from=420u to=530u
 meas tran mb max v(tout) from=670u to=780u

@@ -1,13 +1,11 @@
 bowref tbuf_inject: charge that bowref_tbuf's selection events move into the core nodes
-* Each core node is a DC source through 2 kOhm with 1 pF to VSS (the core's impedance).
-* Sequence (10 ns select edges): VDD ramps 0-10 us; off to 40 us; VBE 40-190 us;
-* TOPA 190-340 us; TOPB 340-490 us; VBE again 490-640 us (VBE selected while TOUT is
-* high, the hardest event for the VBE pair); off 640-750 us. Events: 40, 190, 340, 490, 640 us.
-* The charge through each 2 kOhm is integrated from each event; the figure is the largest
-* |cumulative charge| within 100 us after an event (covers a kick that later returns),
-* worst over the five events:
-*   tbuf_q_vbe_fc, tbuf_q_topa_fc, tbuf_q_topb_fc
+*-------------------------------------------------------------------------------
+* tbuf_inject.sp  charge the test mux moves into the core
+*-------------------------------------------------------------------------------
+* VBE is selected a second time from TOPB, with TOUT high, the hardest event for the
+* VBE pair. Charge is the peak within 100 us of an event, so a kick that returns counts.
 VDD vdd 0 pwl(0 0 10u {vdd})
+* core nodes, 2 kOhm and 1 pF
 VVBE vbes 0 0.75
 RVBE vbes vbe 2k
 CVBE vbe 0 1p
@@ -17,7 +15,7 @@ CTOPA topa 0 1p
 VTOPB topbs 0 2.7
 RTOPB topbs topb 2k
 CTOPB topb 0 1p
-* select pattern (0/1), scaled to VDD
+* off, VBE, TOPA, TOPB, VBE, off
 VC0 c0 0 pwl(0 0 40u 0 40.01u 1 190u 1 190.01u 0 490u 0 490.01u 1 640u 1 640.01u 0)
 VC1 c1 0 pwl(0 0 190u 0 190.01u 1 340u 1 340.01u 0)
 VC2 c2 0 pwl(0 0 340u 0 340.01u 1 490u 1 490.01u 0)

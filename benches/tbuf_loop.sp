@@ -2,18 +2,15 @@ bowref tbuf_loop: test buffer loop gain, broken at its feedback sense
 *-------------------------------------------------------------------------------
 * tbuf_loop.sp  test buffer phase margin, each selection
 *-------------------------------------------------------------------------------
-
-* The buffer's inputs are the running core's own nodes at trim code 16, so each
-* input sits at the level the core gives it at the corner. The loop is broken by a
-* series source from TOUT to TSENSE: TSENSE is only MOS gates, so the break does not
-* load TOUT, and the loop gain is -v(tout)/v(tsense).
+* The inputs are the running core's own nodes, so each sits at its level for the
+* corner.
 
 .param sel = 0
 .param on_vbe  = {sel == 0 ? 1 : 0}
 .param on_topa = {sel == 1 ? 1 : 0}
 .param on_topb = {sel == 2 ? 1 : 0}
 
-*---- reference, code 16 --------------------------------------------------------
+*---- reference, code 16 -------------------------------------------------------
 VDD   vdd 0 {vdd}
 XCORE vdd 0 g gc topa topb xb vbe vref qce ibn isu 0 bowref_core
 XAMP  vdd 0 t topa g ibn 0 bowref_amp
@@ -31,14 +28,14 @@ ESB1  sb1 0 vdd 0 {1 - on_topa}
 ESB2  sb2 0 vdd 0 {1 - on_topb}
 EBEN  ben 0 vdd 0 1
 
-*---- buffer, loop broken, tester load ------------------------------------------
+*---- buffer, loop broken, tester load -----------------------------------------
 XTBUF vdd 0 vbe topa topb tout tsense s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
-VBRK  tsense tout dc 0 ac 1
+VBRK  tsense tout dc 0 ac 1 $ break at the gates
 RT    tout tl 1k
 CT    tl 0 100p
 
-* Newton fails on the unselected pairs' tail nodes, which only leakage holds; 1 TOhm
-* from every node gives them a value and moves nothing else (5 pA at 5 V)
+* Newton fails on the unselected tails, which only leakage holds. 1 TOhm from every
+* node fixes them and moves nothing else (5 pA at 5 V).
 .option rshunt=1e12
 .nodeset v(g)={vdd-1.3}
 
@@ -53,8 +50,8 @@ foreach name vbe topa topb
   let vr = v(vref)
   let iload = abs(v(tl) - v(tout))/1k + abs(i(vcl))
   echo "selection $name: input $&vin V, TOUT $&vo V, VREF $&vr V, load capacitors $&iload A"
-  * a failed operating point falls back to an unsettled transient one, whose load
-  * capacitors still carry current
+  * A failed operating point falls back to an unsettled transient one, whose load
+  * capacitors still carry current.
   set ok = 1
   if iload gt 1e-9
     echo "error: no DC operating point with $name selected"

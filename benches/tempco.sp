@@ -1,10 +1,8 @@
 bowref tempco: box-method tempco, -40 to 125 C, after a single-point trim at 27 C
-* The trim: codes are powered up at 27 C (VREF averaged over 140..150 us) in a
-* search that ends at the code nearest 1.200 V. Then, with that code on the pins, the reference
-* is powered up again at each temperature from -40 to 125 C (15 C steps and 27 C) and
-* VREF read at 140..150 us. benches/tempco_post.py reads the 'temp T vref_v V' lines
-* of run.log and prints tempco_ppm = (max - min) / (VREF(27 C) x 165 C), in ppm/C.
-* The corner's process and supply hold throughout; its temperature is replaced.
+*-------------------------------------------------------------------------------
+* tempco.sp  trimmed VREF from -40 to 125 C
+*-------------------------------------------------------------------------------
+* The corner's process and supply hold throughout and its temperature is replaced.
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 .param tcode=16
@@ -15,13 +13,15 @@ bowref tempco: box-method tempco, -40 to 125 C, after a single-point trim at 27 
 .param b0 = {floor(tcode) - 2*floor(tcode/2)}
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
-* TRIM pins: VDD or VSS, following the supply ramp
+* TRIM pins
 ET4 trim4 0 vol='v(vdd)*b4'
 ET3 trim3 0 vol='v(vdd)*b3'
 ET2 trim2 0 vol='v(vdd)*b2'
 ET1 trim1 0 vol='v(vdd)*b1'
 ET0 trim0 0 vol='v(vdd)*b0'
 XDUT vdd 0 vddl vdd trim4 trim3 trim2 trim1 trim0 0 0 0 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p
@@ -29,10 +29,9 @@ CT tt 0 100p
 save v(vref)
 
 *---- single-point trim at 27 C ------------------------------------------------
-* Code 16 first, then a jump by its error over a nominal 3.5 mV step, then a walk
-* towards 1.200 V until two adjacent codes straddle it; the nearer one is kept.
-* At most 32 power-ups. The temperature is set again after every reset, which
-* re-reads the corner's .temp.
+* Code 16, a jump by its error over 3.5 mV, then a walk until two adjacent codes
+* straddle 1.200 V. Every reset re-reads the corner's .temp, so the temperature is set
+* again each time.
 let k = 16
 let best = 1
 let bestc = 16

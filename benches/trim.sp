@@ -1,11 +1,9 @@
 bowref trim: VREF at every code of the TRIM pins at 27 C, and the best code
-* Each code is its own power-up: the pins hold code k from the start of the 10 us
-* supply ramp, and VREF of code k is its average over 140..150 us. (Stepping the code
-* in one transient was tried first: ngspice stops with "timestep too small" at the
-* tree's switching edges; see doc/notes.md.) The deck prints a line
-* 'code K vref_mv V' for each code; benches/trim_post.py makes the figures: the
-* steps between adjacent codes, the span down (16 - 0) and up (31 - 16), and the
-* error of the code nearest 1.200 V (the single-point trim that the tester makes).
+*-------------------------------------------------------------------------------
+* trim.sp  VREF at every trim code, 27 C
+*-------------------------------------------------------------------------------
+* Each code is its own power-up. Stepping the code within one transient stops ngspice
+* with "timestep too small" at the tree's switching edges.
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 .param tcode=16
@@ -16,13 +14,15 @@ bowref trim: VREF at every code of the TRIM pins at 27 C, and the best code
 .param b0 = {floor(tcode) - 2*floor(tcode/2)}
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
-* TRIM pins: VDD or VSS, following the supply ramp
+* TRIM pins
 ET4 trim4 0 vol='v(vdd)*b4'
 ET3 trim3 0 vol='v(vdd)*b3'
 ET2 trim2 0 vol='v(vdd)*b2'
 ET1 trim1 0 vol='v(vdd)*b1'
 ET0 trim0 0 vol='v(vdd)*b0'
 XDUT vdd 0 vddl vdd trim4 trim3 trim2 trim1 trim0 0 0 0 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p
@@ -35,7 +35,7 @@ let k = 0
 while k < 32
   alterparam tcode = $&k
   reset
-  * reset re-reads the netlist and its .temp: the trim is at 27 C
+  * reset re-reads .temp
   option temp=27
   tran 0.2u 150u uic
   meas tran vk avg v(vref) from=140u to=150u

@@ -1,15 +1,10 @@
 * trim_ladder: bowref_trim ladder law and tap-tree resistance over all 32 codes
-* xdut : 5 uA into XB, TOPB held at 2.5 V, T open   -> Rtap(n) = (V(T) - V(TOPB)) / 5 uA
-* xdut2: the same with TOPB at 1.1 V (taps 1.4-1.47 V, the lowest the core gives: least PMOS
-*        overdrive), plus a 2 uA test current into T  -> Rtree(n) = (V(T2) - V(tap n)) / 2 uA
-* The code counts 0..31 (one code every 5 us after the 10 us ramp): each gate source is a
-* binary-counter PULSE, Tk = bit k, TBk = not bit k, both 0/VDD.
-* Prints: rtap16_kohm, rtap_min_step_pct, rtap_max_step_pct (step of 1/Rtap between adjacent
-* codes, % of 1/Rtap16; the law gives 0.68 %), rtap_law_err_pct (worst |Rtap/law - 1|, absolute:
-* the law is set at tt), rtap_ratio_err_pct (worst |Rtap(n)/Rtap16 over the law's ratio - 1|),
-* tree_ron_max_kohm.
-
+*-------------------------------------------------------------------------------
+* trim_ladder.sp  ladder law and tap-tree resistance
+*-------------------------------------------------------------------------------
 .param tst=5u t0=12u itst=2u
+
+*---- supplies and test currents -----------------------------------------------
 vdd  vdd  0 pwl(0 0 10u {vdd})
 vtb  topb 0 pwl(0 0 10u 2.5)
 vtb2 topb2 0 pwl(0 0 10u 1.1)
@@ -17,6 +12,7 @@ ib   0 xb  pwl(0 0 10u 5u)
 ib2  0 xb2 pwl(0 0 10u 5u)
 it   0 t2  pwl(0 0 10u {itst})
 
+*---- code counter, a code every 5 us ------------------------------------------
 vt0 t0 0 pulse(0 {vdd} {t0+tst*1}  10n 10n {tst*1-10n}  {tst*2})
 vt1 t1 0 pulse(0 {vdd} {t0+tst*2}  10n 10n {tst*2-10n}  {tst*4})
 vt2 t2g 0 pulse(0 {vdd} {t0+tst*4}  10n 10n {tst*4-10n}  {tst*8})
@@ -28,9 +24,12 @@ vb2 tb2 0 pulse({vdd} 0 {t0+tst*4}  10n 10n {tst*4-10n}  {tst*8})
 vb3 tb3 0 pulse({vdd} 0 {t0+tst*8}  10n 10n {tst*8-10n}  {tst*16})
 vb4 tb4 0 pulse({vdd} 0 {t0+tst*16} 10n 10n {tst*16-10n} {tst*32})
 
+*---- ladder law, TOPB 2.5 V ---------------------------------------------------
 xdut  xb  topb  t1o vref  qce  t4 t3 t2g t1 t0 tb4 tb3 tb2 tb1 tb0 vdd 0 bowref_trim
+* tree resistance at TOPB 1.1 V, the least PMOS overdrive
 xdut2 xb2 topb2 t2  vref2 qce2 t4 t3 t2g t1 t0 tb4 tb3 tb2 tb1 tb0 vdd 0 bowref_trim
-* R2 and R3 loads: QCE held at a pnp-like 0.65 V, VREF fed 15 uA (3I)
+
+* R2 and R3 loads
 vqce  qce  0 0.65
 vqce2 qce2 0 0.65
 iref  0 vref  pwl(0 0 10u 15u)
@@ -56,6 +55,7 @@ while n < 32
   let rtr[n] = (vtt - vtp) / 2u
   let n = n + 1
 end
+* 1/Rtap steps, law error, tree resistance
 let law = 65.7k / (1 + 0.0068 * (vector(32) - 16))
 let lerr = abs(rt / law - 1) * 100
 let rerr = abs((rt / rt[16]) / (law / 65.7k) - 1) * 100

@@ -1,11 +1,15 @@
 bowref untrim: VREF at code 16 (pins), test port idle, after a 10 us supply ramp
-* The figure: untrimmed_error_mv = VREF - 1200 mV, VREF averaged over 190..200 us.
+*-------------------------------------------------------------------------------
+* untrim.sp  untrimmed VREF error at code 16
+*-------------------------------------------------------------------------------
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
-* EN tied to VDD; TRIM = 16 = 10000 on the pins; test port latch all 0
+* EN high, trim 16, test port idle
 XDUT vdd 0 vddl vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p

@@ -2,16 +2,15 @@ bowref vref_ceiling: highest VREF over supply ramps and brown-outs (finding R11)
 *-------------------------------------------------------------------------------
 * vref_ceiling.sp  VREF peak over supply ramps and brown-outs
 *-------------------------------------------------------------------------------
-* EN tied to VDD, TRIM = 16, 100 pF on VREF. One transient a case: VDD ramps from 0
-* in 10 us, 100 us, 1 ms and 10 ms; or it ramps in 10 us, settles, falls in 100 us
-* to 2.5, 3.5 or 4.0 V, stays there 100 us and comes back in 1 ms.
-* ceil_*_v: highest VREF of each case; vref_ceiling_v: the highest of all.
 .include $ROOT/spice/bowref_ref.spice
 .include $ROOT/spice/bowref_analog.spice
 .param tr=10u tdip=1 vlo=0 tf=100u th=100u tup=1m
+* ramp, or ramp, dip to vlo and recover
 VDD vdd 0 pwl(0 0 {tr} {vdd} {tdip} {vdd} {tdip+tf} {vlo} {tdip+tf+th} {vlo} {tdip+tf+th+tup} {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
 XDUT vdd 0 vddl vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 vref tout rstn bowref_analog
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p
@@ -19,7 +18,7 @@ CT tt 0 100p
 save v(vref)
 set vall = 0
 
-*---- supply ramps from 0 -------------------------------------------------------
+*---- supply ramps from 0 ------------------------------------------------------
 alterparam tr = 10u
 reset
 tran 0.1u 100u uic
@@ -60,7 +59,7 @@ if vpk gt $vall
 end
 destroy all
 
-*---- brown-outs from the settled reference --------------------------------------
+*---- brown-outs from the settled reference ------------------------------------
 alterparam tr = 10u
 alterparam tdip = 100u
 alterparam vlo = 2.5

@@ -1,11 +1,14 @@
 bowref zero: the reference without its start-up block, after the same 10 us ramp
-* bowref_ref is bowref_analog less bowref_startup: RUN is held at VSS (no start-up
-* to give it) and G, GC, ISU are left to the core and amplifier. The zero-current
-* state must hold: idd_ua = VDD plus VDDL current averaged over 190..200 us.
+*-------------------------------------------------------------------------------
+* zero.sp  supply current without the start-up block
+*-------------------------------------------------------------------------------
 .include $ROOT/spice/bowref_ref.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
+* RUN held low, G, GC and ISU left to the core
 XDUT vdd 0 vddl vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 g gc isu en_b vref tout rstn bowref_ref
+
+* loads
 CL vref 0 100p
 RT tout tt 1k
 CT tt 0 100p

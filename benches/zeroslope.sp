@@ -2,11 +2,8 @@ bowref zeroslope: the bracket's zero-slope voltage, from a code sweep (finding R
 *-------------------------------------------------------------------------------
 * zeroslope.sp  VREF(T) over the even trim codes, DC
 *-------------------------------------------------------------------------------
-* For every even code VREF is swept from -40 to 125 C (DC, 15 C steps, and 27 C) and
-* its box tempco printed with VREF at 27 C: 'zs code K vref27_mv V tempco_ppm T'.
-* benches/zeroslope_post.py fits the least tempco over VREF(27 C). The 5 V logic and
-* level shifters are left out (a DC sweep leaves latches undecided): the tree's gates
-* are driven from the code directly, as the logic would.
+* A DC sweep leaves latches undecided, so the logic and level shifters are left out
+* and the tree's gates are driven from the code.
 .param tcode=16
 .param b4 = {floor(tcode/16) - 2*floor(tcode/32)}
 .param b3 = {floor(tcode/8) - 2*floor(tcode/16)}
@@ -16,6 +13,8 @@ bowref zeroslope: the bracket's zero-slope voltage, from a code sweep (finding R
 VDD vdd 0 {vdd}
 XCORE vdd 0 g gc topa topb xb vbe vref qce ibn isu 0 bowref_core
 XAMP vdd 0 t topa g ibn 0 bowref_amp
+
+* tree gates
 ET4 q4 0 vol='b4*v(vdd)'
 ET3 q3 0 vol='b3*v(vdd)'
 ET2 q2 0 vol='b2*v(vdd)'
@@ -30,10 +29,9 @@ XTRIM xb topb t vref qce q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 vdd 0 bowref_trim
 XSU vdd 0 g gc isu 0 run bowref_startup
 CL vref 0 100p
 
-*---- starting point ------------------------------------------------------------
-* A DC point at a new temperature starts from the nodesets; far from them Newton
-* fails and gmin stepping takes seconds a point. So the sweep runs in segments, each
-* with nodesets moved to its own temperature tn (slopes read off tt).
+*---- starting point -----------------------------------------------------------
+* Far from its nodesets Newton fails and gmin stepping takes seconds a point, so the
+* sweep runs in segments with the nodesets moved to each segment's temperature tn.
 .param tn=27
 .param dt={tn-27}
 .nodeset v(topa)={2.94-0.0063*dt}      v(t)={2.94-0.0063*dt}
@@ -42,10 +40,10 @@ CL vref 0 100p
 +        v(xamp.x)={vdd-1.18+0.0006*dt}  v(xamp.nd)={vdd-1.256+0.0004*dt}
 +        v(xamp.tail)={1.67-0.0042*dt} v(qce)={0.715-0.0016*dt}
 +        v(vref)=1.2
-* the default reltol leaves VREF a few tenths of a mV off between points
+* The default reltol leaves VREF a few tenths of a mV off between points.
 .option reltol=1e-6
 .control
-* values are kept in shell variables: a vector lives in its analysis's plot
+* Results go in shell variables because a vector lives only in its analysis's plot.
 let k = 0
 while k < 32
   alterparam tcode = $&k
