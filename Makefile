@@ -1,22 +1,6 @@
-# bowref: a low-noise 1.2 V bandgap reference hard macro (SKY130, 5 V domain).
-# The sign-off command `signoff` is a tool this project needs (see README.md).
-#
-#   make typical                     the reference simulated at the typical corner (trim sweep)
-#   make layout                      build/layout/bowref_core.gds from layout/core.py (Magic)
-#   make layout-png                  doc/bowref_core_layout.png from the built layout (KLayout)
-#   make test                        the measurement scripts' tests, the layout, then the sign-off runs: the core, then every bench
-#   make sim BENCH=noise CORNER=tt   one bench at one corner, while designing
-#   make table                       README's results table and the review's figures from the last sign-off run
-#   make plots                       doc/plots/*.png from the last sign-off run (needs matplotlib)
-#   make trim                        regenerate spice/bowref_trim.spice (scripts/gen_trim.py)
-#   make logic5                      regenerate spice/bowref_logic5.spice (scripts/gen_logic5.py)
-#   make tempco-mc                   trimmed tempco over 50 mismatch samples, recorded in doc/tempco_mismatch.md
-#   make mismatch-corners            untrimmed error and trimmed tempco over mismatch at ss_cold and ff_hot, recorded in doc/mismatch_corners.md
-#   make crossings                   each block's short benches at the corner crossings, recorded in doc/crossings.md
-#   make model CORNER=tt             the model's block benches, the model and its check against the transistors
-#   make model-yield                 the model's long Monte Carlo, trim search and tester procedure, recorded in doc/model_yield.md
-#   make tport                       the test-port register's bench and reset test in Icarus, outside signoff
-#   make tport-flow                  the test port through the stock OpenROAD flow, with its slack (build/tport_flow)
+#-------------------------------------------------------------------------------
+# Makefile  bowref build, simulation and records
+#-------------------------------------------------------------------------------
 
 CONFIG  := signoff/bowref.toml
 BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch

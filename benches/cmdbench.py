@@ -1,10 +1,9 @@
-# ------------------------------------------------------------------------------
+#-------------------------------------------------------------------------------
 # cmdbench.py  deck writer and ngspice runner of the command benches
-# ------------------------------------------------------------------------------
-# Each run writes its own deck in $SIGNOFF_DIR: the corner's header, the wrapped
-# pnp and the linear-body resistor, then a copy of the cells' netlist with the
-# kit's pnp_05v5_W3p40L3p40 and res_xhigh_po renamed to those two (ngspice gives
-# the kit's resistor body no tc and no noise; the kit's pnp card ties XTI to IS).
+#-------------------------------------------------------------------------------
+# The kit's pnp and res_xhigh_po are renamed to local copies in the cells' netlist,
+# because ngspice gives the kit's resistor body no tc and no noise and the kit's pnp
+# card ties XTI to IS.
 import os
 import re
 import subprocess

@@ -1,21 +1,9 @@
 #!/usr/bin/env python3
-"""Runs a bench deck of the whole reference as a command bench, with the kit's
-res_xhigh_po given a linear body (benches/res_xhigh_po_linear.inc).
-
-Why: ngspice cannot use the kit's resistor as it is written. Its body is a
-behavioural resistor (its value a function of its own voltage, squared), and
-ngspice (1) drops the model's tc1/tc2, (2) gives it no thermal noise, (3) sends
-Newton iterations out of range ("out of range for ^") at the operating point, and
-(4) stops transients of the whole reference at random with "timestep too small"
-(doc/notes.md has the runs). The linear body is the same resistance at zero bias,
-with the kit's own tc1, tc2, tnom and mismatch; it converges everywhere. The deck
-is run unchanged otherwise.
-
-Usage: python3 benches/linres_run.py [--notc] benches/DECK.sp [POST.py]
-  --notc   zero the body's tc (the resistor as ngspice sees the kit's own)
-  POST.py  a post script that reads the run's log (as a deck's post would)
-Every 'name = number' line of the deck's log is passed on as a figure.
-"""
+#-------------------------------------------------------------------------------
+# linres_run.py  bench deck with linear-body resistors
+#-------------------------------------------------------------------------------
+# ngspice drops the tc and noise of the kit's behavioural resistor body and stalls
+# on it, so the deck runs with the linear body and is otherwise unchanged.
 import os
 import re
 import subprocess

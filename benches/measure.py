@@ -40,7 +40,7 @@ def bench_log(argv):
         return fh.read().splitlines()
 
 
-#---- tagged log lines ----------------------------------------------------------
+#---- tagged log lines ---------------------------------------------------------
 
 def records(lines, names, lead=None):
     """Numbers of the lines '[lead] name1 x1 name2 x2 ...', in log order.
@@ -76,7 +76,7 @@ def keyed(rows, what, keys):
     return table
 
 
-#---- box tempco ----------------------------------------------------------------
+#---- box tempco ---------------------------------------------------------------
 
 def read_tempco(lines):
     table = keyed(records(lines, ("temp", "vref_v")), "temperature", TEMPS)
@@ -93,7 +93,7 @@ def box_tempco(vref):
     return ppm, hottest
 
 
-#---- trim sweep ----------------------------------------------------------------
+#---- trim sweep ---------------------------------------------------------------
 
 def read_trim(lines):
     table = keyed(records(lines, ("code", "vref_mv")), "code", CODES)
@@ -114,7 +114,7 @@ def trim_figures(vref_mv):
     }
 
 
-#---- zero-slope voltage --------------------------------------------------------
+#---- zero-slope voltage -------------------------------------------------------
 
 def read_zeroslope(lines):
     rows = records(lines, ("code", "vref27_mv", "tempco_ppm"), lead="zs")
@@ -138,7 +138,7 @@ def zero_slope(points):
     return vertex, y1
 
 
-#---- noise summary -------------------------------------------------------------
+#---- noise summary ------------------------------------------------------------
 
 NOISE_LINE = re.compile(r"\s*onoise_total(\S*)\s*=\s*(\S+)\s*$")
 VREF_LINE = re.compile(r"noise_vref_op_v = (\S+)$")
@@ -202,7 +202,7 @@ def noise_summary(total, parts):
     }
 
 
-#---- mismatch samples ----------------------------------------------------------
+#---- mismatch samples ---------------------------------------------------------
 
 SAMPLE_WHERE = re.compile(r".* sample (\d+)$")
 

@@ -2,10 +2,9 @@
 #-------------------------------------------------------------------------------
 # noise_run.py  VREF noise, 10 Hz to 10 kHz, from .noise
 #-------------------------------------------------------------------------------
-# The kit's behavioural res_xhigh_po body makes no thermal noise in ngspice, so
-# this bench runs the analog path with the linear body (benches/cmdbench.py).
-# Contributions that are not a number (a fully-on NMOS at zero current) are listed
-# by name; they are harmless only while the finite ones account for the total.
+# The kit's res_xhigh_po body makes no thermal noise in ngspice, so the linear body
+# stands in. A contribution that is not a number (a fully-on NMOS at zero current) is
+# listed by name, and is harmless only while the finite ones account for the total.
 import cmdbench as cb
 import measure
 

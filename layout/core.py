@@ -13,7 +13,7 @@ OUT = os.path.join(ROOT, "build", "layout")
 CELL = "bowref_core"
 PORTS = "VDD VSS G GC TOPA TOPB XB VBE VREF QCE IBN ISU EN_B".split()
 
-#---- pnp array: which unit sits where (top row first, D a dummy) -------------
+#---- pnp array: which unit sits where (top row first, D a dummy) --------------
 
 PNP_GRID = """
     D   D   D   D   D   D   D   D   D   D   D   D   D   D   D
@@ -27,7 +27,7 @@ PNP_GRID = """
     D   D   D   D   D   D   D   D   D   D   D   D   D   D   D
 """
 
-#---- pnp units: emitter and base --------------------------------------------
+#---- pnp units: emitter and base ----------------------------------------------
 
 PNP_NETS = {
     "A1": ("VBE",  "VSS"),
@@ -42,7 +42,7 @@ PNP_NETS = {
     "D":  ("VSS",  "VSS"),
 }
 
-#---- devices: the net of each stripe, left to right, and of each finger's gate
+#---- devices, nets of stripes left to right and of gates ----------------------
 
 
 def mos(kind, w, l, stripes, gates):
@@ -100,7 +100,7 @@ BIAS_ROWS = [
      mos("pfet", 2,    0.5, "VDD GC",      "ENI")],
 ]
 
-#---- drawing rules (um) -----------------------------------------------------
+#---- drawing rules (um) -------------------------------------------------------
 
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 PNP_PITCH = 6.44                     # the kit's array step: collector rings shared
@@ -117,7 +117,7 @@ def snap(v):
     return round(v * 200) / 200
 
 
-#---- Magic in batch ---------------------------------------------------------
+#---- Magic in batch -----------------------------------------------------------
 
 def magic(tcl, name):
     rc = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic",
@@ -355,7 +355,7 @@ def route(lay):
         rect("metal3", sx - SPINE_W / 2, min(ys) - 0.25, sx + SPINE_W / 2,
              y_top if net in PORTS else max(ys) + 0.25)
 
-    #---- labels: ports at the top of their spines, every other net on a spine or track
+    #---- labels: ports at the top of their spines, every other net on a spine or track 
     for net in PORTS:
         sx = spine["R"].get(net, spine["L"].get(net))
         tcl.append(f"box values {snap(sx - SPINE_W / 2):.3f}um {snap(y_top - 1.0):.3f}um "

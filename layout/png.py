@@ -2,8 +2,7 @@
 #-------------------------------------------------------------------------------
 # png.py  picture of the built bowref_core layout
 #-------------------------------------------------------------------------------
-# Runs under KLayout's Python ($PYTHON_EXE): png.py GDS PNG [WIDTH]
-
+# needs KLayout's Python ($PYTHON_EXE)
 import sys
 
 import klayout.db as db

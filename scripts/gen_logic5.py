@@ -13,7 +13,7 @@ def n(*a): dev("n", *a)
 def p(*a): dev("p", *a)
 def c(t): L.append(t)
 
-#---- gates, the note on their first device -------------------------------------
+#---- gates, the note on their first device ------------------------------------
 # The 5 V PMOS is about 2.5 times weaker than the NMOS, so gates are NMOS 1 PMOS 2
 # at minimum L.
 WN, WP, LL = 1.0, 2.0, 0.5
@@ -42,7 +42,7 @@ def nor2(name, a, b, y):
 def rule(title):
     c(("*---- %s " % title).ljust(80, "-"))
 
-#---- netlist --------------------------------------------------------------------
+#---- netlist ------------------------------------------------------------------
 rule("VDDL good, trips at VDD/4")
 c("* Four equal PMOS diodes, each in its own n-well on its source, give VDD/4 at any")
 c("* process corner.")

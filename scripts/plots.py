@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's logs (matplotlib).
-
-Usage: python3 scripts/plots.py [BUILD_SPEC_DIR]   (default build/signoff/bowref/spec)
-
-Reads the run logs that `signoff run signoff/bowref.toml` leaves:
-  tempco/CORNER/run.log   lines 'temp T vref_v V'      -> doc/plots/vref_vs_temp.png
-  trim/CORNER_temp_27/run.log   lines 'code K vref_mv V' -> doc/plots/vref_vs_code.png
-Draw them from the sign-off run that README.md's results table names. Fails if a log is missing.
-"""
+#-------------------------------------------------------------------------------
+# plots.py  datasheet plots from a sign-off run
+#-------------------------------------------------------------------------------
 import os
 import sys
 

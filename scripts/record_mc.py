@@ -12,7 +12,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 
-# every: each sample at most the limit; spread: mean +- 4 sigma within +- the limit
 TESTS = {
     "every": "every sample at most {limit:g} {unit}",
     "spread": "mean plus and minus four sigma within +-{limit:g} {unit}",

@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""Writes README.md's table of results from a sign-off run.
-
-Usage: python3 scripts/results_table.py TABLE_MD README_MD [RUN_NAME [COMMIT]] [--rows A,B,...]
-
-TABLE_MD is the spec/table.md that `signoff run signoff/bowref.toml` leaves; the
-rows are copied as signoff wrote them, between the markers
-<!-- results:begin --> and <!-- results:end --> of README_MD, under a line that
-names the run that made every figure: the command, the date of the table file and
-the commit it was run on (COMMIT, or git describe --always --dirty of this
-checkout when the run was made here). Fails if the table is
-missing, empty or has no row. A target ending in .rst gets a list-table between the
-comments '.. results:begin' and '.. results:end'; --rows keeps the rows named, in
-that order, and fails on a name the table lacks. A TABLE_MD named report.json gives
-the spec check's items of a sign-off report (name, status, signoff's own text).
-"""
+#-------------------------------------------------------------------------------
+# results_table.py  results table from a sign-off run
+#-------------------------------------------------------------------------------
 import argparse
 import datetime
 import json
@@ -23,12 +11,15 @@ import sys
 
 
 def main():
-    ap = argparse.ArgumentParser(usage=__doc__)
-    ap.add_argument("table")
-    ap.add_argument("target")
-    ap.add_argument("run", nargs="?", default="signoff run signoff/bowref.toml")
-    ap.add_argument("commit", nargs="?")
-    ap.add_argument("--rows", type=lambda x: [r for r in x.split(",") if r])
+    ap = argparse.ArgumentParser(
+        description="Copy a sign-off run's results table, under a line naming the run, "
+                    "between the results markers of a README (markdown) or a .rst (list-table).")
+    ap.add_argument("table", help="spec/table.md of the run, or its report.json for the spec items")
+    ap.add_argument("target", help="README.md, or a .rst file")
+    ap.add_argument("run", nargs="?", default="signoff run signoff/bowref.toml", help="the run's command")
+    ap.add_argument("commit", nargs="?", help="the run's commit (default: git describe of this checkout)")
+    ap.add_argument("--rows", type=lambda x: [r for r in x.split(",") if r],
+                    help="rows to keep, comma-separated, in this order")
     a = ap.parse_args()
     table_path, readme_path, run, wanted = a.table, a.target, a.run, a.rows
     if not os.path.exists(table_path):
