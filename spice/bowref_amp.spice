@@ -19,11 +19,10 @@ XMBL  IBN   VSS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 XMEN  IBN   EN_B  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *---- second stage -------------------------------------------------------------
-* XMP2 runs near the mirror unit's current density so that X starts within 0.1 V
-* of G and Cc needs little charge at power-up. A weak-inversion XMP2 holds G about
-* 0.25 V high after start-up releases it.
-* XMN2 is a Widlar copy of IBN. IBN follows G, and a plain copy would put a negative
-* conductance of 0.55 gm(unit) on G, most of gm2.
+* XMP2 runs near the mirror unit's current density, so X starts near G and Cc needs
+* little charge. In weak inversion it held G 0.25 V high after start-up released it.
+* XMN2 is a Widlar copy of IBN because a plain copy puts a negative conductance of
+* 0.55 gm(unit) on G.
 XMP2  G     x     VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=14.4 l=3 ad=4.18 as=4.18 pd=29.38 ps=29.38
 XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8x XM5 W/L
 XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2.9 uA at tt
