@@ -227,12 +227,19 @@ development bench is named).
     near 0.6 V, READYB sits below ground and the divider's VDD/2 node stays near 1.1 V,
     so READYD follows VDD up through 1 V and the VDDL inverter reads it high before
     READYB takes over. The register is cleared again as RSTN_L falls and C7..C5 and VREF
-    do not move, but the port leaves reset with VDD absent. Fix, not yet applied in
-    bowref_logic5: RSTN_L needs a VDD-present term that holds no charge. A trial with
-    XL's pull-down in series with an NMOS gated by VDD over a diode-connected NMOS
-    removed the pulse (14 uV at tt) but let RSTN_L reach 1.03 V during VDDL's own
-    ramp, so XL also needs a hold to VDDL while VDD is absent. An NMOS gated from the
-    divider's VDD/2 node did not help, since that node is charged too.
+    do not move, but the port leaves reset with VDD absent. Tried first: XL's pull-down
+    in series with an NMOS gated by VDD over a diode-connected NMOS removed the pulse
+    (14 uV at tt) but let RSTN_L reach 1.03 V during VDDL's own ramp; an NMOS gated
+    from the divider's VDD/2 node did not help, since that node is charged too. Fix:
+    READYD reaches the VDDL side only through a PMOS whose gate is on VDDL (PZ), which
+    passes it only above VDDL + |VTP|, about 2.8 V; READYD = 1.5 V at most while
+    READYB catches up. Z has a keeper gated by XL and a drain gated by not READYD.
+    Two leftovers of the same cycle then showed: RSTN_L kept 0.38 V with both supplies
+    off and rose 0.28 V above VDDL on its ramp (0.82 V at ss_cold), and XL kept 0 V.
+    XL now has 50 fF to VDDL, so it rises with VDDL, and RSTN_L has 9.4 MOhm to VSS
+    (0.2 uA from VDDL while it is high). power_sequence: 0 errors at the three corners,
+    RSTN_L at most 10 mV while VDD is absent; logic5_func: 0 errors, static current
+    0.93 uA at ff_hot (was 0.69).
 42. **The co-simulated test port never left time 0** (first run of the macro netlist).
     Cause: rtl/bowref_tport.sv carries no timescale, so Icarus counted whole seconds and
     d_cosim never advanced it. Fix: each deck compiles it with a default timescale of
