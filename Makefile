@@ -37,7 +37,7 @@ check-args:
 sim: check-args layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-REVIEW_ROWS := tempco,phase_margin,gain_margin,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch
+REVIEW_ROWS := tempco,phase_margin,gain_margin,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,power_sequence,model_agreement,model_stack_ratio
 RUN_NAME ?= signoff run signoff/bowref.toml
 COMMIT   ?= $(shell git describe --always --dirty)
 
@@ -46,7 +46,7 @@ table:
 	python3 scripts/results_table.py build/signoff/bowref/report.json doc/design_review.rst "$(RUN_NAME)" $(COMMIT) --rows $(REVIEW_ROWS)
 
 plots:
-	python3 scripts/plots.py build/signoff/bowref/spec
+	python3 scripts/plots.py build/signoff/bowref/spec --run "$(RUN_NAME), commit $(COMMIT)"
 
 trim:
 	python3 scripts/gen_trim.py

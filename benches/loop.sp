@@ -18,6 +18,7 @@ ac dec 40 1 100meg
 let lg = -(v(t) - v(xp.topa))/(v(ta) - v(xp.topa))
 let lgdb = vdb(lg)
 let lgph = 180/pi*cph(lg)
+wrdata loop_curve.txt lgdb lgph
 meas ac ugf_hz when lgdb=0 fall=1
 meas ac ph_ugf find lgph when lgdb=0 fall=1
 let pm_deg = 180 + ph_ugf

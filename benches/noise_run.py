@@ -19,6 +19,8 @@ op
 let vr = v(vref)
 echo "noise_vref_op_v = $&vr"
 noise v(vref) VDD dec 50 10 10k 1
+setplot noise1
+wrdata noise_curve.txt onoise_spectrum
 setplot noise2
 print all
 .endc

@@ -13,6 +13,7 @@ let vr = v(vref)
 echo "psrr_vref_op_v = $&vr"
 ac dec 20 10 100k
 let h = vdb(vref)
+wrdata psrr_curve.txt h
 meas ac h1k find h at=1k
 meas ac h100 find h at=100
 meas ac h10k find h at=10k

@@ -20,6 +20,7 @@ CT tt 0 100p
 save v(vref) i(VSU) v(run)
 tran 0.1u 200u uic
 meas tran vf avg v(vref) from=190u to=200u
+wrdata startup_curve.txt v(vref)
 let dev = abs(v(vref) - vf)/vf
 meas tran tset when dev=0.01 cross=last
 meas tran isu avg i(VSU) from=190u to=200u

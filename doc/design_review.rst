@@ -59,9 +59,11 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - READY = core running and EN and VDDL-good; OVR and SEL forced off until READY
        plus a delay (READYD); RSTN_L made in the VDDL domain from READYD, since the
        core, and READY, now run before a 10 us supply ramp ends (doc/notes.md, item 37).
-     - powerup (powerup_forced, reset_before_vdd), logic5_func. The power sequence on
-       the mixed-signal top needs the test port and stands in signoff/pending
-       (bowref_power_sequence).
+       READYD reaches the VDDL side only above VDDL + |VTP|, so charge that the 5 V
+       logic keeps through a short power cycle cannot release the port (item 41).
+     - powerup (powerup_forced, reset_before_vdd), logic5_func, and power_sequence on
+       the mixed-signal top (VDDL first, together, late, absent, and after a 20 us
+       power cycle, with the tester's pins driven; row power_sequence).
    * - R5
      - Without the start-up block the ramp couples G down, or leakage biases stage 1,
        and the loop starts itself (about 100 uA).
@@ -125,9 +127,10 @@ the function, medium where it breaks an own row or a margin, low otherwise.
    * - R14
      - No planted fault, and the pending list did not name the missing ones.
      - medium
-     - A circuit fault (two tap-tree leaves crossed) and a layout fault (a pnp unit
-       placed at the wrong level); the model's and the logic's faults stand in
-       signoff/pending until their parts exist.
+     - Four faults: two tap-tree leaves crossed (fails trim_monotonic); a pnp unit
+       drawn at the wrong level (fails LVS); stack B's level 3 left at eight units in
+       schematic and layout alike (moves the model's stack ratio to about 20.2, fails
+       model_stack_ratio); the test port's latch clocked by TCK (fails tport_bench).
      - faults check of both configurations (tests/faults/).
    * - R15
      - A negative untrimmed error would read as a lost unit prefix on untrimmed_high.
@@ -151,7 +154,9 @@ the function, medium where it breaks an own row or a margin, low otherwise.
        item 23).
      - untrim (untrimmed_sigma), tempco (tempco_mismatch, open in signoff/pending;
        tempco_mismatch_sigma), `make tempco-mc` (doc/tempco_mismatch.md), `make
-       mismatch-corners` (doc/mismatch_corners.md, ss_cold and ff_hot).
+       mismatch-corners` (doc/mismatch_corners.md, ss_cold and ff_hot), and the
+       model's 10,000-draw yield with the share of each junction group, `make
+       model-yield` (doc/model_yield.md).
    * - C1
      - ngspice drops the kit resistor's tc, so a tempco bench on the kit's own body
        passes while silicon misses.
