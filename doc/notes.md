@@ -248,3 +248,14 @@ development bench is named).
     Icarus, so each deck holds one transient. The RTL clears on RSTN_L's falling edge
     and held X from time 0, so RSTN_L enters the register through a VDDL inverter and is
     inverted back: VDDL coming up with RSTN_L low is then a falling edge.
+43. **The start-up pull still lets go after the core current has peaked** (startup_unit,
+    ss_cold: 1.05 of the final ISU current; row startup_release, plan 0.25 to 0.50).
+    Read from the run's waveforms: while the pull holds G down on the supply ramp, the
+    core current rises from 20% to 110% of its final value in 0.5 us (7.99 to 8.49 us,
+    VDD 3.6 to 3.8 V); the pull lets go at 8.45 us, and the current then falls back to
+    55% before the amplifier brings it to its final value. The detector trips at
+    V(ISU) = RD x ISU near the sense device's threshold (about 1.1 V at -40 C), so RD
+    must be about 20 MOhm for a trip at 30%, and with the sense node's 40 fF (RD's own
+    poly and the gate) that is a lag of 0.8 us, longer than the rise. Not fixed: VREF
+    does not overshoot, and a slower rise would cost start-up time (37.9 us of 50 at
+    ss_cold). Open in signoff/pending with the earlier attempts.
