@@ -127,6 +127,7 @@ def main():
         for temp in (-40, 125):
             t, v = columns(os.path.join(spec, "startup", f"{c}_temp_{temp}", "startup_curve.txt"), 0, 1)
             ax.plot([x * 1e6 for x in t], v, lw=0.8, label=f"{c}, {temp} C")
+    ax.set_xlim(0, 80)
     ax.set_xlabel("time (us)", fontsize=7)
     ax.set_ylabel("VREF (V)", fontsize=7)
     finish(fig, [ax], os.path.join(out, "startup.png"))

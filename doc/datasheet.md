@@ -3,115 +3,230 @@
 ## 1. Description
 
 bowref is a low-noise 1.2 V bandgap reference hard macro for the 5 V domain of a
-SKY130 power-management chip (VDD 4.5 to 5.5 V, -40 to 125 C). A 1.8 V serial test
-port lets the production tester trim it at one temperature; a test buffer sends VBE
-or either stack top to the test pin.
+SKY130 power-management chip (VDD 4.5 to 5.5 V, -40 to 125 C). Its main figure is the
+integrated output noise from 10 Hz to 10 kHz, 16.0 uVrms at worst. A 1.8 V serial
+test port lets the production tester trim it at one temperature, and a test buffer
+sends VBE or either stack top to the test pin.
 
-The figures in this datasheet are simulated. The core (the pnp array and its mirror
-array) is drawn and every bench of the whole reference simulates its C-only
-extraction; the other blocks are simulated from their schematics. Unless a figure
-says otherwise it comes from the sign-off run named in section 3, and "worst" is
-over the corners tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C, resistors and capacitors
-high) and ff_hot (5.5 V, 125 C, resistors and capacitors low).
+The core is a stacked-junction dVBE. Two emitter-follower stacks of four substrate
+pnps (stack A two units a level at 3I, stack B sixteen units a level at I) give
+TOPA - TOPB = 4 VT ln 24, 334 mV at 27 C. A two-stage Miller amplifier holds the tap
+of a trim ladder under stack B at TOPA, so the core current is I = (TOPA - TOPB) /
+Rtap(code). An output branch carries 3I through R2 into QC:
+
+    VREF = VEB(QC) + 3 I R2
+
+Every figure here is simulated. A figure's source is one of these: the whole
+reference with the drawn core's C-only extraction and the other blocks' schematics
+("extracted core"), a block alone from its schematic ("schematic"), the model of
+section 7 ("model"), the test port's RTL in Icarus ("RTL"), or the test port after the
+stock OpenROAD flow ("routed"). Unless a figure says otherwise it comes from one run,
+`.ci/run` on a clean clone of commit e90c979 (`signoff run signoff/core.toml`, then
+`signoff run signoff/bowref.toml`; the sign-off took 1004 s on 8 cores). README.md's
+results table holds every row of that run. "Worst" is over the corners tt (5.0 V,
+27 C), ss_cold (4.5 V, -40 C, resistors and capacitors high) and ff_hot (5.5 V,
+125 C, resistors and capacitors low).
 
 ## 2. Pins
 
-The macro's pins are these; the test port (bowref_tport) is not built yet, so C[7:0]
-are pins of the analog part.
+The macro has these pins.
 
 | Pin | Dir | Domain | Meaning |
 |---|---|---|---|
 | VDD | supply | 4.5 to 5.5 V | everything but the test port |
 | VSS | ground | 0 V | substrate, pnp collectors |
 | VDDL | supply | 1.62 to 1.98 V | test port; its good-detector trips at VDDL = VDD/4 |
-| EN | in | VDD | 1 on; 0 off: all branches cut, VREF pulled to VSS |
-| TRIM[4:0] | in | VDD | offset binary, 16 nominal, 3.5 mV a code |
-| C[7:0] | in | VDDL | the test port's latch: [7] OVR, [6:5] SEL, [4:0] TT |
-| RSTN_L | out | VDDL | the test port's reset: low until READYD (READY, then 4 to 6 us) |
+| EN | in | VDD | 1 on; 0 off, all branches cut and VREF pulled to VSS |
+| TRIM[4:0] | in | VDD | offset binary, 16 nominal, 3.49 mV a code |
+| TCK, TDI, TLAT | in | VDDL | serial test port (section 3) |
 | VREF | out | analog | 1.200 V into 100 pF, no DC load |
-| TOUT | out | analog | VBE, TOPA or TOPB (SEL 01, 10, 11) into 1 kOhm + 100 pF; off: pulled to VSS |
+| TOUT | out | analog | VBE, TOPA or TOPB into 1 kOhm + 100 pF; pulled to VSS when off |
 
-## 3. Characteristics
+## 3. Test port
 
-The table gives the worst figure over the three corners of each main row. Every
-figure was made by one run: `.ci/run` on a clean clone of commit 95346d8 (`signoff
-run signoff/core.toml`, then `signoff run signoff/bowref.toml`; 816 s on 8 cores).
-README.md's results table holds every row of that run.
+The test port (bowref_tport, SystemVerilog on sky130_fd_sc_hd, supplied from VDDL) is
+an 8-bit shift register and a control latch. TDI is sampled on each rising edge of
+TCK, most significant bit first. A rising edge of TLAT copies the shift register into
+the latch. The tester changes TDI on the falling edge of TCK and raises TLAT at least
+one TCK period after the last rising edge of TCK. The timing is closed at 10 MHz. The
+latch drives the 5 V logic through level shifters, with the bits below.
 
-| Parameter | Limit | Worst | Corner | Bench |
+| Bit | Name | Meaning |
+|---|---|---|
+| 7 | OVR | 1: the trim code is TT, not the TRIM pins |
+| 6:5 | SEL | 00 off, 01 VBE, 10 TOPA, 11 TOPB on TOUT |
+| 4:0 | TT | trim code used while OVR = 1 |
+
+The reset RSTN_L is made inside the macro, in the VDDL domain. It clears the shift
+register and the latch, and it stays low until the core runs, EN is high and VDDL is
+good, and then for a further 5.3 to 6.2 us (ready_delay). Until then OVR and SEL are
+forced off whatever the latch holds, so a port that powers up at random can never move
+VREF. RSTN_L is low whenever VDD is absent, with VDDL first, together, late or after a
+20 us power cycle (power_sequence, section 4).
+
+## 4. Characteristics
+
+The table gives the worst figure of each row of the specification over the three
+corners, and the project's rows that a user of the macro needs. Rows at 27 C run each
+corner's process and supply at 27 C.
+
+| Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| VREF error at 27 C after trim | +-3 mV | -1.43 mV | ss_cold | trim |
-| untrimmed error, code 16 | +-45 mV | -1.43 mV | ss_cold | untrim |
-| untrimmed error, sigma of 50 mismatch samples | 11.25 mV | 1.85 mV | tt | untrim |
-| tempco after trim, -40 to 125 C (box) | 50 ppm/C | 7.64 ppm/C | ss_cold | tempco |
-| output noise, 10 Hz to 10 kHz | 25 uVrms | 15.99 uVrms | ss_cold | noise |
-| PSRR at 1 kHz | 55 dB min | 62.8 dB | ss_cold | psrr |
-| loop phase margin, 100 pF on VREF | 55 deg min | 70.2 deg | ff_hot | loop |
-| loop gain margin | 10 dB min | 13.2 dB | ss_cold | loop |
-| supply current, test mode off | 120 uA (tt) | 115.7 uA | tt | idd |
-| supply current at every corner | 250 uA | 229.2 uA | ff_hot | idd |
-| start-up, 10 us ramp, to VREF within 1% | 50 us | 37.9 us | ss_cold, -40 C | startup |
-| highest VREF during start-up | 1.3 V | 1.198 V | ff_hot, -40 C | startup |
-| highest VREF over ramps of 10 us to 10 ms and brown-outs | 1.3 V | 1.201 V | tt | vref_ceiling |
-| restart after a 2 us EN-low pulse | 50 us | 26.1 us | ss_cold | enpulse |
-| current with the start-up block left out | 1 uA | 0.75 uA | ff_hot | zero |
-| trim step (smallest, largest) | 1.5 to 4.5 mV | 3.46, 3.51 mV | ss_cold, tt | trim |
-| trim span below and above code 16 | 48, 45 mV min | 55.8, 52.1 mV | ss_cold | trim |
-| VREF movement when the test mux switches | 100 uV | 3 uV | tt | mux |
-| test buffer error (VBE, TOPA, TOPB) | +-5 mV | 0.46, 0.75, 0.54 mV | ff_hot | tbuf_func |
-| test buffer phase margin, 1 kOhm + 100 pF | 45 deg min | 72.2 deg | ff_hot | tbuf_loop |
+| VREF error at 27 C after trim | +-3 mV | -1.43 mV | ss_cold | extracted core |
+| untrimmed error, code 16, 27 C | +-45 mV | -1.43 mV | ss_cold | extracted core |
+| untrimmed error, sigma of 50 mismatch samples | 11.25 mV | 1.85 mV | tt | extracted core |
+| tempco after trim, -40 to 125 C (box) | 50 ppm/C | 7.64 ppm/C | ss_cold | extracted core |
+| output noise, 10 Hz to 10 kHz | 25 uVrms | 15.99 uVrms | ss_cold | extracted core |
+| PSRR at 1 kHz | 55 dB min | 62.8 dB | ss_cold | extracted core |
+| loop phase margin, 100 pF on VREF | 55 deg min | 70.2 deg | ff_hot | extracted core |
+| loop gain margin | 10 dB min | 13.2 dB | ss_cold | extracted core |
+| test buffer phase margin, 1 kOhm + 100 pF | 45 deg min | 72.2 deg | ff_hot | extracted core |
+| supply current, test mode off | 120 uA (tt) | 115.9 uA | tt | extracted core |
+| supply current at every corner | 250 uA | 229.4 uA | ff_hot | extracted core |
+| start-up from a 10 us ramp, VREF within 1% | 50 us | 37.9 us | ss_cold, -40 C | extracted core |
+| start-up block current after settling | 1 uA | 0.017 uA | ff_hot, 125 C | extracted core |
+| current without the start-up block | 1 uA | 0.75 uA | ff_hot | extracted core |
+| highest VREF, ramps of 10 us to 10 ms and brown-outs | 1.3 V | 1.201 V | tt | extracted core |
+| restart after a 2 us EN-low pulse | 50 us | 26.1 us | ss_cold | extracted core |
+| trim step, smallest and largest | 1.5 to 4.5 mV | 3.46, 3.51 mV | ss_cold, tt | extracted core |
+| trim span below and above code 16 | 48, 45 mV min | 55.8, 52.1 mV | ss_cold | extracted core |
+| VREF movement while the test mux switches | 100 uV | 3 uV | tt | extracted core |
+| test buffer error (VBE, TOPA, TOPB) | +-5 mV | 0.46, 0.75, 0.54 mV | ff_hot | schematic |
+| power-sequence errors on the macro | 0 | 0 | every corner | extracted core, RTL |
+| serial trim, VREF step a code through the port | 1.5 to 4.5 mV | 3.49 mV | tt | extracted core, RTL |
+| model against transistors, trimmed VREF | 2 mV | 0.31 mV | ff_hot, 125 C | model, extracted core |
+| test-port bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | RTL |
+| test-port routing violations | 0 | 0 | one run | routed |
+| test-port slack, setup and hold, slow corner | 0 ns min | 30.03, 0.59 ns | ss, -40 C, 1.60 V | routed |
+| test-port slack, setup and hold, fast corner | 0 ns min | 30.04, 0.18 ns | ff, -40 C, 1.95 V | routed |
 
-## 4. Mismatch
+Two stretch figures are missed and one row of the project is open. The noise is
+15.99 uVrms at ss_cold against the stretch 15, and the trimmed tempco over mismatch is
+section 5's. The start-up pull lets go at 1.05 of the final ISU current at ss_cold
+against the plan's 0.5, after the current has peaked (section 8). All three stand in
+signoff/pending.
 
-The untrimmed error is far inside its limit over mismatch; the trimmed tempco is not.
-The benches draw the kit's pnp IS and BF spreads through its own card and, on top,
-the XTI spread that the kit's reference card documents (0.3 a unit), which no trim at
-one temperature removes. The figures below come from the runs recorded in doc/.
+## 5. VREF error before and after trim
 
-| Figure | tt | ss_cold | ff_hot | Record |
-|---|---|---|---|---|
-| untrimmed error, 50 samples: mean, sigma (mV) | see section 3 | -1.29, 1.94 | -0.77, 1.75 | mismatch_corners.md |
-| trimmed tempco, 50 samples at tt, 10 at the others: mean, sigma, worst (ppm/C) | 39.6, 31.3, 130.6 | 47.1, 32.1, 98.5 | 47.5, 31.6, 98.9 | tempco_mismatch.md, mismatch_corners.md |
-| samples over 50 ppm/C | 18 of 50 | 4 of 10 | 4 of 10 | the same |
+Untrimmed, VREF is within 1.5 mV of 1.200 V at every corner (-1.26 mV at tt, -1.43 at
+ss_cold, -0.88 at ff_hot), and 50 fixed-seed mismatch samples at tt give a sigma of
+1.85 mV, so the corner shift plus four sigma stays inside +-9 mV of the +-45 mV that
+the trim span covers. After the trim at 27 C the error is the remainder of one step,
+-1.43 mV at worst.
 
-The trimmed tempco over mismatch is the one binding shortfall of the design so far; it
-stays open in signoff/pending with three recorded attempts (doc/notes.md, item 23).
+The model's Monte Carlo (doc/model_yield.md, 10,000 draws a corner, `make
+model-yield`) gives the population below. It draws the block benches' mismatch
+sigmas and each junction's XTI with the spread that the kit's reference card
+documents, 0.3 a unit.
 
-## 5. Notes for the user
+| Corner | Untrimmed mean, sigma | Within +-45 mV | Trimmed within +-3 mV | Tempco mean, sigma | Tempco at most 50 ppm/C |
+|---|---|---|---|---|---|
+| tt | -1.22, 2.29 mV | 100 % | 100 % | 43.7, 31.7 ppm/C | 64.6 % |
+| ss_cold | -1.38, 2.29 mV | 100 % | 100 % | 43.8, 31.6 ppm/C | 64.6 % |
+| ff_hot | -0.73, 2.30 mV | 100 % | 100 % | 43.8, 31.6 ppm/C | 64.7 % |
 
-- **DC load.** VREF's DC output resistance is R2 + 1/gm(QC), about 33 kOhm by
-  calculation (R2 is 31.5 kOhm; not a bench figure): 1 uA of DC load moves VREF by
-  about 33 mV. With the 100 pF load this is a pole near 48 kHz.
-- **Resistor temperature coefficient.** The kit's res_xhigh_po has tc1 = -2.47e-3/K
-  (its model card); ngspice drops it from the kit's behavioural body, so every bench
-  of the whole reference gives the resistor a linear body with the kit's value, tc and
-  mismatch. The tempco row is therefore the silicon view. With the tc zeroed the same
-  trim gives 67.8 to 75.7 ppm/C (tempco_notc, printed): the design is centred on the
-  silicon view, where the bracket's zero slope sits at 1199.5 to 1199.7 mV (zeroslope).
-- **Power-up.** Until READY (core running, EN, VDDL good) has been high for 4 to 6 us,
-  OVR and SEL are forced off whatever C[7:0] says, and RSTN_L is held low; it is low
-  whenever VDD is absent.
-- **Start-up release.** The start-up pull lets go later than planned (at 0.46 to 1.05
-  of the final ISU current, plan at most 0.5; open in signoff/pending); VREF does not
-  overshoot (section 3).
+The tempco row is met at every corner on the nominal circuit (7.6 ppm/C at worst) but
+not over mismatch. The XTI of stack A's eight junctions alone gives 28.9 ppm/C of the
+31.7 sigma, and no trim at one temperature removes a slope. The 10 mismatch samples of
+the sign-off run agree with the model (sigma 31.8 ppm/C, 4 of 10 over 50 ppm/C, worst
+97.9). This row stays open in signoff/pending.
 
-## 6. Layout
+## 6. Trim and tester procedure
 
-The core is drawn by layout/core.py in Magic: a common-centroid array of
-pnp_05v5_W3p40L3p40 units on a 15 by 9 grid, 76 of them working (stack A two units a
-level among its level's sixteen stack B units, QC's four in the middle row) and
-dummies in the other places, the outer ring among them; the mirror array's mains interdigitated with end dummies and
-their cascodes beside them, guard rings, every port labelled on metal. It measures
-379.7 by 144.5 um (0.055 mm2). signoff/core.toml signs it off alone: DRC clean, LVS
-matched, and the core row (core_dvbe) met on the extraction at every corner.
+The trim code is offset binary. Code 16 is nominal and each code moves VREF by 3.46 to
+3.51 mV, since the ladder's taps are spaced in 1/Rtap. The tester applies code 16,
+reads VREF on its own pin at the test temperature and sets
+
+    code = 16 + round((1.200 V - V27) / 3.49 mV)
+
+where V27 is the reading taken to 27 C along the nominal slope (-6.8 uV/C at tt). The
+code goes to the TRIM pins, or to TT with OVR = 1 through the test port. The error
+budget below is doc/model_yield.md's, with a tester accuracy of 0.2 mV sigma and a
+test temperature of 27 +- 3 C taken as assumptions.
+
+| Term | Error, worst case |
+|---|---|
+| half a step | 1.74 mV |
+| tester accuracy, 3 sigma | 0.60 mV |
+| test temperature, nominal slope | 0.02 mV |
+| test temperature, mismatch slope, 3 sigma | 0.54 mV |
+| sum | 2.91 mV (limit 3 mV) |
+
+Over 2,000 model draws with those errors, the worst trimmed error is 2.17 mV.
+
+## 7. Model
+
+The model (model/bowref_model.py) is written as the circuit's equations. A Gummel-Poon
+pnp unit is fitted to the unit's own bench (VEB and base current from 0.1 to 15 uA and
+-40 to 125 C, 12 uV at worst), and each stack is summed level by level with the base
+current of the level above. The stack ratio and the output ratio are taken from the
+core's bench, Rtap and R2 from the ladder's, the offset from the amplifier's and the
+noise densities from a noise bench, each swept over the core current's span. The
+command bench (benches/model_run.py) runs those benches and the whole reference on
+transistors at the same corner, trims both at 27 C to the same code and compares them
+from -40 to 125 C.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest model minus transistors (limit 2 mV) | 0.05 mV | 0.21 mV | 0.31 mV |
+| stack ratio (design 24) | 24.07 | 24.03 | 24.11 |
+| trim code, model and transistors | 16, 16 | 16, 16 | 16, 16 |
+| noise, model | 15.1 uVrms | 16.0 uVrms | 13.9 uVrms |
+| noise, .noise on transistors | 15.4 uVrms | 16.0 uVrms | 14.6 uVrms |
+
+The largest noise sources at tt, by the model, are the amplifier (7.6 uVrms), the B4
+mirror branch that feeds the ladder (6.7), the bottom junctions of stack B (6.2) and
+stack A (5.5), and Rtap's thermal noise (5.0). Only each stack's bottom junction gives
+its base flicker noise, because in the junctions above it that current returns through
+the emitter below.
+
+## 8. Application notes
+
+- **DC load.** VREF's DC output resistance is R2 + VT / (3 I), 33.0 kOhm at tt by the
+  model (R2 31.4 kOhm, QC 1.7 kOhm), so 1 uA of DC load moves VREF by about 33 mV. With
+  the 100 pF load this is a pole near 48 kHz.
+- **Resistor temperature coefficient.** The kit's res_xhigh_po has tc1 = -2.47e-3/K in
+  its model card, and ngspice drops it from the kit's behavioural body. Every bench of
+  the whole reference therefore gives the resistor a linear body with the kit's value,
+  tc and mismatch, so the tempco row is the silicon view. The core current then rises
+  about as T^1.8 (model, tt: 3.38 uA at -40 C, 8.77 uA at 125 C). With the tc zeroed
+  the same trim gives 67.8 to 75.7 ppm/C (tempco_notc), since the design is centred
+  where the bracket's zero slope sits with the tc, at 1199.5 to 1199.7 mV (zeroslope).
+- **Power-up.** VREF never exceeds 1.3 V on supply ramps of 10 us to 10 ms, brown-outs
+  to 2.5, 3.5 and 4.0 V, or an EN pulse (1.201 V at worst). Until READYD the test port
+  is held in reset and its overrides are forced off.
+- **Start-up release.** While the start-up pull holds G down on the supply ramp, the core
+  current rises from 20% to 110% of its final value in 0.5 us, faster than the
+  detector's 0.8 us lag, so the pull lets go after the peak (1.05 of the final current
+  at ss_cold, 0.46 at ff_hot). VREF does not overshoot (1.198 V at worst).
+
+## 9. Curves
+
+Every curve below was drawn by scripts/plots.py (`make plots`) from the folders of the
+run named in section 1.
+
+![VREF against temperature after trim, three corners and ten mismatch samples at tt](plots/vref_vs_temp.png)
+
+![VREF against trim code at 27 C](plots/vref_vs_code.png)
+
+![VREF noise density](plots/noise_density.png)
+
+![PSRR and loop gain against frequency](plots/psrr_loop.png)
+
+![VREF at start-up from a 10 us ramp, -40 and 125 C](plots/startup.png)
+
+![Model minus transistors, trimmed VREF against temperature](plots/model_agreement.png)
+
+## 10. Layout
+
+The core is drawn by layout/core.py in Magic. Its pnp_05v5_W3p40L3p40 units sit in a
+common-centroid array on a 15 by 9 grid, 76 of them working (stack A's two units a
+level among their level's sixteen stack B units, QC's four in the middle row) and
+dummies in the other places, the outer ring among them. The mirror array's mains are
+interdigitated with end dummies and their cascodes beside them, inside guard rings,
+with every port labelled on metal. It measures 379.7 by 144.5 um (0.055 mm2).
+signoff/core.toml signs it off alone with DRC clean, LVS matched and the core row
+(core_dvbe) met on the extraction at every corner. The picture is made by
+layout/png.py (`make layout-png`).
 
 ![bowref_core layout](bowref_core_layout.png)
-
-## 7. Plots
-
-- doc/plots/vref_vs_temp.png: VREF against temperature after the 27 C trim, three
-  corners (tempco bench).
-- doc/plots/vref_vs_code.png: VREF against trim code at 27 C (trim bench).
-
-Both are drawn by scripts/plots.py (`make plots`) from the logs of the run named in
-section 3.
