@@ -35,7 +35,7 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - high
      - The bracket VEB(QC) + 3 I R2 is trimmed to 1.200 V itself. With the kit
        resistor's tc restored its zero slope first sat at 1.189 to 1.191 V; stack A
-       at two units a level moved it onto 1.199 V (doc/notes.md, item 24).
+       at two units a level moved it onto 1.199 V (Design failures, item 24).
      - tempco (every corner); zeroslope, row zero_slope_vref; tempco_notc (tc zeroed,
        printed).
    * - R2
@@ -58,7 +58,7 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - high
      - READY = core running and EN and VDDL-good; OVR and SEL forced off until READY
        plus a delay (READYD); RSTN_L made in the VDDL domain from READYD, since the
-       core, and READY, now run before a 10 us supply ramp ends (doc/notes.md, item 37).
+       core, and READY, now run before a 10 us supply ramp ends (Design failures, item 37).
        READYD reaches the VDDL side only above VDDL + |VTP|, so charge that the 5 V
        logic keeps through a short power cycle cannot release the port (item 41).
      - powerup (powerup_forced, reset_before_vdd), logic5_func, and power_sequence on
@@ -150,7 +150,7 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - high
      - Every pnp in the command benches draws XTI with that sigma (benches/pnp_mismatch.inc);
        the kit's combined card already drew BF and IS. Not fixed: the trimmed tempco
-       over mismatch stays over 50 ppm/C in some samples after three attempts (doc/notes.md,
+       over mismatch stays over 50 ppm/C in some samples after three attempts (Design failures,
        item 23).
      - untrim (untrimmed_sigma), tempco (tempco_mismatch, open in signoff/pending;
        tempco_mismatch_sigma), `make tempco-mc` (doc/tempco_mismatch.md), `make

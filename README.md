@@ -16,7 +16,7 @@ current is I = 4 VT ln24 / Rtap(code); an output branch 3I flows through R2 into
 
 Trimming VREF to 1.200 V at 27 C sets I, and with it the slope. Stack A runs at half
 the density of the plan's one unit a level, which puts the bracket's zero-slope
-voltage at 1.199 V, so the trim lands on it (doc/notes.md, item 24).
+voltage at 1.199 V, so the trim lands on it (Design failures, item 24).
 
 The core (the pnp array and its mirror array) is drawn in Magic by layout/core.py and
 signed off alone in signoff/core.toml (DRC, LVS, one row on the extracted core);
@@ -35,11 +35,11 @@ doc/datasheet.md.
 The kit's res_xhigh_po is simulated with a linear body of the kit's own value, tc
 and mismatch in every bench of the whole reference (benches/cmdbench.py): ngspice
 runs the kit's behavioural body with no tc and no thermal noise, and it stops
-operating points and transients of the whole reference (doc/notes.md, items 6 and
+operating points and transients of the whole reference (Design failures, items 6 and
 7). The tempco row is therefore the silicon view; the own bench tempco_notc prints
 the same trim with the tc zeroed. In the same benches every pnp draws its XTI with
 the sigma that the kit's reference card documents (benches/pnp_mismatch.inc), on top
-of the BF and IS draws of the kit's own card (doc/notes.md, item 23).
+of the BF and IS draws of the kit's own card (Design failures, item 23).
 
 ## Block diagram
 
