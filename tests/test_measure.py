@@ -8,22 +8,12 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-
-
-def case(name):
-    with open(os.path.join(HERE, "cases", name)) as fh:
-        return fh.read().splitlines()
-
-
-def replace(lines, old, new):
-    """The case with one line changed (new = None drops it)."""
-    if old not in lines:
-        raise AssertionError(f"case has no line '{old}'")
-    return [new if line == old else line for line in lines if not (line == old and new is None)]
+from casefiles import case, replace  # noqa: E402
 
 
 #---- box tempco ----------------------------------------------------------------

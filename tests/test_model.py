@@ -9,6 +9,7 @@ import unittest
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
@@ -16,17 +17,13 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import bowref_model as bm  # noqa: E402
 import measure  # noqa: E402
 import model_run  # noqa: E402
+from casefiles import case  # noqa: E402
 
 # a unit unlike the kit's, so the fit cannot land on it by its start
 KNOWN = {"log_is": math.log(5e-18), "eg": 1.10, "xti": 4.0, "nf": 1.004, "tnf": 0.0, "var": 6.0,
          "log_bf": math.log(25.0), "xtb": 1.5, "log_ise": math.log(5e-16), "ne": 1.7,
          "log_ikf": math.log(3e-4), "tikf": -1e-3, "re": 8.0}
 CURRENTS = (1e-7, 2e-7, 4.5e-7, 1e-6, 2.2e-6, 4.7e-6, 1e-5, 1.5e-5)
-
-
-def case(name):
-    with open(os.path.join(HERE, "cases", name)) as fh:
-        return fh.read().splitlines()
 
 
 def unit_bench(p):

@@ -8,26 +8,16 @@ import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 SCRIPT = os.path.join(os.path.dirname(HERE), "benches", "tport_run.py")
 sys.path.insert(0, os.path.dirname(SCRIPT))
 
 import tport_run  # noqa: E402
 from tport_run import LogError  # noqa: E402
+from casefiles import case, replace  # noqa: E402
 
 BENCH = ("checks", "mismatches")
 RESET = ("checks", "unknown", "nonzero")
-
-
-def case(name):
-    with open(os.path.join(HERE, "cases", name)) as fh:
-        return fh.read().splitlines()
-
-
-def replace(lines, old, new):
-    """The case with one line changed (new = None drops it)."""
-    if old not in lines:
-        raise AssertionError(f"case has no line '{old}'")
-    return [new if line == old else line for line in lines if not (line == old and new is None)]
 
 
 #---- summary line --------------------------------------------------------------
