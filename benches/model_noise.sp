@@ -33,19 +33,7 @@ IQ    0    qe dc 1u
 XQ    0    0  qe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 *---- amplifier ---------------------------------------------------------------------
-IIBN  vdd  ibna dc 5u
-XPR   agref agref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-IAREF agref 0 dc 5u
-VCM   vcm  0 dc 2.9
-VINN  inn  vcm dc 0
-EINP  sv   vcm fr f 1
-VIN   inp  sv dc 0 ac 1
-RSV   ag   f   1e9
-CSV   f    0   1
-RSR   agref fr 1e9
-CSR   fr   0   1
-CG    ag   vdd 20p
-XAMP  vdd 0 inp inn ag ibna 0 bowref_amp
+.include $ROOT/benches/amp_servo.inc
 
 .control
 let plot = 1
