@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "layout")
+OUT = os.path.join(ROOT, "build", "layout", "core")
 CELL = "bowref_core"
 PORTS = "VDD VSS G GC TOPA TOPB XB VBE VREF QCE IBN ISU EN_B".split()
 
@@ -374,7 +374,7 @@ def route(lay):
         tcl.append("box values " + " ".join(f"{snap(v):.3f}um" for v in box))
         tcl.append(f"label {net} c {layer}")
 
-    tcl += ["select top cell", "save", f"gds write {CELL}.gds"]
+    tcl += ["select top cell", "save", f"gds write ../{CELL}.gds"]
     return "\n".join(tcl)
 
 
@@ -389,7 +389,7 @@ def main():
     stack_rows(lay, "L", BIAS_ROWS, lambda devs: -2.0 - row_width(lay.pins_of, devs), top + ROW_GAP + 1.0)
     stack_rows(lay, "R", MIRROR_ROWS, lambda devs: 0.0, 0.0)
     magic(route(lay), "top.tcl")
-    gds = os.path.join(OUT, CELL + ".gds")
+    gds = os.path.join(os.path.dirname(OUT), CELL + ".gds")
     if not os.path.isfile(gds):
         sys.exit(f"core.py: magic wrote no {gds}")
     print(f"core.py: wrote {os.path.relpath(gds, ROOT)}")
