@@ -1,21 +1,36 @@
-bowref loop: loop gain broken at the amplifier's INP, 100 pF on VREF, trim code 16
+bowref loop: error-amplifier loop gain at G by double injection, 100 pF on VREF, code 16
 *-------------------------------------------------------------------------------
 * loop.sp  error amplifier loop gain and margins
 *-------------------------------------------------------------------------------
-* INN = TOPA moves with G as well, because stack A is inside the loop, so the loop
-* gain is taken on the difference INP - INN.
+* Every path of the loop passes G, from the amplifier's output (Cc, keeper and clamp
+* stay with it) to the mirror gates and the start-up pull, so the loop is broken
+* there. Neither side's impedance is far above the other's, so a voltage and a current
+* injection at the break are combined (Middlebrook's double injection).
 .include $ROOT/benches/ac_path.inc
 VDD vdd 0 {vdd}
-XP vdd 0 vref t ta 0 bowref_acpath
-VBRK ta t dc 0 ac 1 $ break at INP
+XP vdd 0 vref t t ga g 0 bowref_acpath
+VINJ g ga dc 0 ac 1
+IINJ 0 g dc 0 ac 0
 CL vref 0 100p
-.nodeset v(xp.g)={vdd-1.3}
+.nodeset v(g)={vdd-1.3}
 .control
 op
 let vr = v(vref)
 echo "loop_vref_op_v = $&vr"
+
+*---- voltage injection: Tv = -v(ga)/v(g) --------------------------------------
 ac dec 40 1 100meg
-let lg = -(v(t) - v(xp.topa))/(v(ta) - v(xp.topa))
+let tv = -v(ga)/v(g)
+
+*---- current injection: Ti = -i(amp side)/i(load side) ------------------------
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1 100meg
+let iamp = -i(vinj)
+let ti = -iamp/(1 + iamp)
+
+*---- combined -----------------------------------------------------------------
+let lg = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let lgdb = vdb(lg)
 let lgph = 180/pi*cph(lg)
 wrdata loop_curve.txt lgdb lgph
@@ -26,10 +41,17 @@ let dcg = lgdb[0]
 echo "loop_dc_gain_db = $&dcg"
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
-* gain margin
 meas ac f180 when lgph=-180 fall=1
 meas ac g180 find lgdb at=f180
 let gm_db = -g180
+echo "f180_hz = $&f180"
 echo "gm_db = $&gm_db"
+* single-injection figures, for comparison only
+let tvdb = vdb(ac1.tv)
+let tidb = vdb(ti)
+meas ac ugf_v when tvdb=0 fall=1
+meas ac ugf_i when tidb=0 fall=1
+echo "ugf_v_hz = $&ugf_v"
+echo "ugf_i_hz = $&ugf_i"
 .endc
 .end

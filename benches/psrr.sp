@@ -4,9 +4,9 @@ bowref psrr: VREF / VDD at 1 kHz, 100 pF on VREF, trim code 16
 *-------------------------------------------------------------------------------
 .include $ROOT/benches/ac_path.inc
 VDD vdd 0 dc {vdd} ac 1
-XP vdd 0 vref t t 0 bowref_acpath
+XP vdd 0 vref t t g g 0 bowref_acpath
 CL vref 0 100p
-.nodeset v(xp.g)={vdd-1.3}
+.nodeset v(g)={vdd-1.3}
 .control
 op
 let vr = v(vref)
