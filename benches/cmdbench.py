@@ -43,11 +43,12 @@ def body_of(deck_path):
     return out
 
 
-def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None):
+def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None, kit_pnp=False):
     """Write run.sp in $SIGNOFF_DIR (or its subfolder), run ngspice, return the log's lines.
 
     tc=False zeroes the linear body's tc1/tc2 (the resistor as ngspice sees the
-    kit's, less its voltage coefficient), for comparing the two."""
+    kit's, less its voltage coefficient), for comparing the two. kit_pnp=True keeps
+    the kit's own pnp card and its mismatch draw (XTI tied to IS)."""
     d = env("SIGNOFF_DIR")
     if folder:
         d = os.path.join(d, folder)
@@ -57,7 +58,7 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None):
         cells = fh.read()
 
     # pnp with the documented XTI draw
-    if re.search(PNP, cells):
+    if not kit_pnp and re.search(PNP, cells):
         cells = re.sub(PNP, "bowref_pnp_w3p40_mm", cells)
         deck.append(f".include {ROOT}/benches/pnp_mismatch.inc")
 
@@ -78,7 +79,7 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None):
     with open(netlist, "w") as fh:
         fh.write(cells)
     deck.append(f".include {netlist}")
-    deck += [re.sub(PNP, "bowref_pnp_w3p40_mm", line) for line in lines]
+    deck += [line if kit_pnp else re.sub(PNP, "bowref_pnp_w3p40_mm", line) for line in lines]
     deck.append(".end")
     with open(os.path.join(d, "run.sp"), "w") as fh:
         fh.write("\n".join(deck) + "\n")

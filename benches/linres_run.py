@@ -3,7 +3,9 @@
 # linres_run.py  bench deck with linear-body resistors
 #-------------------------------------------------------------------------------
 # ngspice drops the tc and noise of the kit's behavioural resistor body and stalls
-# on it, so the deck runs with the linear body and is otherwise unchanged.
+# on it, so the deck runs with the linear body and is otherwise unchanged. --kitpnp
+# keeps the kit's pnp card and its own mismatch draw in place of the documented XTI
+# draw.
 import os
 import re
 import subprocess
@@ -14,16 +16,19 @@ import cmdbench as cb
 
 def main():
     args = sys.argv[1:]
-    tc = True
-    if args and args[0] == "--notc":
-        tc = False
+    tc, kit_pnp = True, False
+    while args and args[0] in ("--notc", "--kitpnp"):
+        if args[0] == "--notc":
+            tc = False
+        else:
+            kit_pnp = True
         args = args[1:]
     if len(args) not in (1, 2):
-        cb.fail("usage: linres_run.py [--notc] DECK [POST]")
+        cb.fail("usage: linres_run.py [--notc] [--kitpnp] DECK [POST]")
     deck = args[0] if os.path.isabs(args[0]) else os.path.join(cb.ROOT, args[0])
     with open(deck) as fh:
         title = fh.readline().strip()
-    log = cb.run(title, cb.body_of(deck), tc=tc)
+    log = cb.run(title, cb.body_of(deck), tc=tc, kit_pnp=kit_pnp)
     n = 0
     if len(args) == 2:
         post = args[1] if os.path.isabs(args[1]) else os.path.join(cb.ROOT, args[1])

@@ -341,13 +341,16 @@ def integrated_uv(freq, psd):
 
 #---- mismatch ------------------------------------------------------------------------
 
+# XTI sigma a unit: the reference card's documented draw, and the combined card's, whose
+# XTI is 5 (1 + mm_is) with mm_is of sigma 0.13 x 1.662e-2
 XTI_SIGMA_UNIT = 0.3
+XTI_SIGMA_KIT = 5 * 0.13 * 1.662e-2
 GROUPS = ("stack A", "stack B", "QC", "blocks")
 
 
-def draw_mismatch(rng, n, sigma, groups=GROUPS):
-    """n mismatch draws: the block benches' sigmas, and each junction's XTI as the kit's
-    reference card documents it (parallel units average their draws)."""
+def draw_mismatch(rng, n, sigma, groups=GROUPS, xti_sigma=XTI_SIGMA_UNIT):
+    """n mismatch draws: the block benches' sigmas, and each junction's XTI with xti_sigma
+    a unit (parallel units average their draws)."""
     zero = np.zeros(n)
     blocks = "blocks" in groups
     return {
@@ -356,9 +359,9 @@ def draw_mismatch(rng, n, sigma, groups=GROUPS):
         "r2_scale": 1 + rng.normal(0, sigma["r2_rtap_rel"], n) if blocks else zero + 1,
         "vos": rng.normal(0, sigma["vos_v"], n) if blocks else zero,
         "veb_qc": rng.normal(0, sigma["veb_qc_v"], n) if blocks else zero,
-        "xti_a": rng.normal(0, XTI_SIGMA_UNIT / math.sqrt(UNITS_A), (LEVELS, n)) * ("stack A" in groups),
-        "xti_b": rng.normal(0, XTI_SIGMA_UNIT / math.sqrt(UNITS_B), (LEVELS, n)) * ("stack B" in groups),
-        "xti_qc": rng.normal(0, XTI_SIGMA_UNIT / math.sqrt(UNITS_QC), n) * ("QC" in groups),
+        "xti_a": rng.normal(0, xti_sigma / math.sqrt(UNITS_A), (LEVELS, n)) * ("stack A" in groups),
+        "xti_b": rng.normal(0, xti_sigma / math.sqrt(UNITS_B), (LEVELS, n)) * ("stack B" in groups),
+        "xti_qc": rng.normal(0, xti_sigma / math.sqrt(UNITS_QC), n) * ("QC" in groups),
     }
 
 
@@ -374,9 +377,9 @@ def search_codes(ref, draw, step_v):
     return np.array(candidates)[best, pick], values[best, pick], v16
 
 
-def monte_carlo(ref, rng, n, sigma, groups=GROUPS):
+def monte_carlo(ref, rng, n, sigma, groups=GROUPS, xti_sigma=XTI_SIGMA_UNIT):
     """Untrimmed error, trim code, trimmed error and box tempco of n draws."""
-    draw = draw_mismatch(rng, n, sigma, groups)
+    draw = draw_mismatch(rng, n, sigma, groups, xti_sigma)
     _, nominal = ref.trim()
     step = float(nominal[17] - nominal[16])
     codes, trimmed, untrimmed = search_codes(ref, draw, step)

@@ -19,6 +19,7 @@ import model_run  # noqa: E402
 SEED = 20261225
 DRAWS = 10000
 GROUP_DRAWS = 2000
+XTI_DRAWS = (("reference card", bm.XTI_SIGMA_UNIT), ("kit card", bm.XTI_SIGMA_KIT))
 TESTER_SIGMA_V = 0.2e-3
 TESTER_TEMP_C = 3.0
 TEMPCO_STRETCH = 20.0
@@ -87,9 +88,12 @@ def main():
     w("The model of each corner is built from its block benches (pnp unit, ladder, core, "
       "amplifier) as the model bench builds it. The mismatch of the block figures comes from "
       f"{samples} fixed-seed samples of the bench model_mismatch at tt and 27 C, whose pnps "
-      "carry the kit card's IS and BF draws. XTI is drawn in the model, for each junction, with "
-      f"the sigma of the kit's reference card ({bm.XTI_SIGMA_UNIT} a unit; parallel units average). "
-      "The draws are taken as independent. The sigmas are:")
+      "carry the kit card's IS and BF draws. XTI is drawn in the model for each junction, in two "
+      f"ways: with the sigma that the kit's reference card documents ({bm.XTI_SIGMA_UNIT} a unit), and "
+      f"as the kit's combined card draws it, 5 (1 + mm_is) with the IS draw mm_is ({bm.XTI_SIGMA_KIT:.4f} "
+      "a unit); parallel units average. The combined card's XTI moves with the junction's IS, whose "
+      "27 C share the trim removes, so the model draws it apart from the block figures; every other "
+      "draw is taken as independent too. The sigmas of the block figures are:")
     w("")
     w("| Figure | Sigma |")
     w("|---|---|")
@@ -102,26 +106,34 @@ def main():
 
     w("## 2. Yield")
     w("")
-    w(f"Each corner's model takes {DRAWS} draws (seed {SEED}). Each draw is trimmed at 27 C by the "
-      "code search below and swept from -40 to 125 C. The yield is the share of draws that meet "
-      "each row's limit.")
+    w(f"Each corner's model takes {DRAWS} draws (seed {SEED}) under each XTI draw. Each draw is "
+      "trimmed at 27 C by the code search below and swept from -40 to 125 C. The yield is the "
+      "share of draws that meet each row's limit.")
     w("")
-    w("| Corner | Untrimmed mean, sigma (mV) | Within +-45 mV | Trimmed within +-3 mV | Tempco mean, sigma (ppm/C) | Tempco worst | Tempco <= 50 | Tempco <= 20 |")
-    w("|---|---|---|---|---|---|---|---|")
+    w("| Corner | XTI draw | Untrimmed mean, sigma (mV) | Within +-45 mV | Trimmed within +-3 mV | Tempco mean, sigma (ppm/C) | Tempco worst | Tempco <= 50 | Tempco <= 20 |")
+    w("|---|---|---|---|---|---|---|---|---|")
     results = {}
     for corner, ref in refs.items():
-        rng = np.random.default_rng(SEED)
-        r = bm.monte_carlo(ref, rng, DRAWS, sigma)
-        results[corner] = r
-        u, t, c = r["untrimmed_mv"], r["trimmed_mv"], r["tempco_ppm"]
-        w(f"| {corner} | {u.mean():+.2f}, {u.std():.2f} | {np.mean(np.abs(u) <= 45) * 100:.2f} % "
-          f"| {np.mean(np.abs(t) <= 3) * 100:.2f} % | {c.mean():.1f}, {c.std():.1f} | {c.max():.1f} "
-          f"| {np.mean(c <= 50) * 100:.1f} % | {np.mean(c <= TEMPCO_STRETCH) * 100:.1f} % |")
+        for label, xti_sigma in XTI_DRAWS:
+            rng = np.random.default_rng(SEED)
+            r = bm.monte_carlo(ref, rng, DRAWS, sigma, xti_sigma=xti_sigma)
+            if xti_sigma == bm.XTI_SIGMA_UNIT:
+                results[corner] = r
+            u, t, c = r["untrimmed_mv"], r["trimmed_mv"], r["tempco_ppm"]
+            w(f"| {corner} | {label} | {u.mean():+.2f}, {u.std():.2f} | {np.mean(np.abs(u) <= 45) * 100:.2f} % "
+              f"| {np.mean(np.abs(t) <= 3) * 100:.2f} % | {c.mean():.1f}, {c.std():.1f} | {c.max():.1f} "
+              f"| {np.mean(c <= 50) * 100:.1f} % | {np.mean(c <= TEMPCO_STRETCH) * 100:.1f} % |")
+    w("")
+    w("The two draws differ by the XTI sigma alone, about 28 times apart. XTI tilts a junction's "
+      "VEB and leaves its 27 C value, so the trim at one temperature removes none of it. The "
+      "product is judged by the kit's combined card (row tempco_mismatch_kit); the reference "
+      "card's sigma is kept as a sensitivity (row tempco_mismatch).")
     w("")
 
     w("## 3. Junctions behind the tempco spread")
     w("")
-    w(f"Each group's mismatch alone, {GROUP_DRAWS} draws at tt (the other groups at nominal):")
+    w(f"Each group's mismatch alone, {GROUP_DRAWS} draws at tt (the other groups at nominal), XTI "
+      "drawn as the reference card documents:")
     w("")
     w("| Group | Tempco mean (ppm/C) | Tempco sigma (ppm/C) | Tempco <= 50 |")
     w("|---|---|---|---|")

@@ -204,5 +204,26 @@ class BenchInputs(unittest.TestCase):
             bm.Offset(*np.array(grid[:-1]).T)
 
 
+#---- mismatch draws -----------------------------------------------------------------
+
+class XtiDraw(unittest.TestCase):
+    SIGMA = {"ln_rho": 0.0, "k_rel": 0.0, "r2_rtap_rel": 0.0, "vos_v": 0.0, "veb_qc_v": 0.0}
+
+    def spread(self, xti_sigma):
+        draw = bm.draw_mismatch(np.random.default_rng(7), 20000, self.SIGMA, xti_sigma=xti_sigma)
+        return float(np.std(draw["xti_qc"])) * math.sqrt(bm.UNITS_QC)
+
+    def test_kit_card_sigma(self):
+        # 5 x 0.13 x 1.662e-2 a unit, as the combined card draws it
+        self.assertAlmostEqual(self.spread(bm.XTI_SIGMA_KIT), 0.0108, delta=0.0004)
+
+    def test_reference_card_sigma(self):
+        self.assertAlmostEqual(self.spread(bm.XTI_SIGMA_UNIT), 0.3, delta=0.01)
+
+    def test_default_is_the_reference_card(self):
+        draw = bm.draw_mismatch(np.random.default_rng(7), 20000, self.SIGMA)
+        self.assertGreater(float(np.std(draw["xti_qc"])) * math.sqrt(bm.UNITS_QC), 0.25)
+
+
 if __name__ == "__main__":
     unittest.main()
