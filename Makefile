@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco noise psrr loop idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch power_sequence serial_trim tport
+BENCHES := untrim trim tempco tempco_kit noise psrr loop loop_step line_load idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch power_sequence serial_trim tport
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt

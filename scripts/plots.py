@@ -132,6 +132,21 @@ def main():
     ax.set_ylabel("VREF (V)", fontsize=7)
     finish(fig, [ax], os.path.join(out, "startup.png"))
 
+    # line and load transients
+    fig, (ax1, ax2) = figure("VREF after 0.5 V VDD steps with 100 ns edges, then 100 nA of load (line_load bench)",
+                             run, rows=2)
+    for c in CORNERS:
+        t, v, d = columns(os.path.join(spec, "line_load", c, "line_load_curve.txt"), 0, 1, 3)
+        base = next(x for tt, x in zip(t, v) if tt >= 190e-6)
+        line, = ax1.plot([x * 1e6 for x in t], [(x - base) * 1e3 for x in v], lw=0.8, label=f"{c} VREF")
+        ax2.plot([x * 1e6 for x in t], d, lw=0.8, color=line.get_color(), label=f"{c} VDD")
+    ax1.set_xlim(150, 800)
+    ax2.set_xlim(150, 800)
+    ax1.set_ylabel("VREF - VREF(200 us) (mV)", fontsize=7)
+    ax2.set_ylabel("VDD (V)", fontsize=7)
+    ax2.set_xlabel("time (us)", fontsize=7)
+    finish(fig, [ax1, ax2], os.path.join(out, "line_load.png"))
+
     # model against transistors
     fig, (ax,) = figure("Model minus transistors, trimmed VREF (model bench)", run)
     for c in CORNERS:
