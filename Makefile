@@ -17,6 +17,7 @@ PYTHON_EXE ?= python3
 
 layout:
 	python3 layout/core.py
+	python3 layout/amp.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/bowref_core.gds doc/bowref_core_layout.png 900
@@ -28,6 +29,7 @@ test: layout
 	python3 tests/test_tport_run.py
 	python3 tests/test_flow_reports.py
 	signoff run signoff/core.toml
+	signoff run signoff/amp.toml
 	signoff run $(CONFIG)
 
 check-args:

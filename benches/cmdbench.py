@@ -62,6 +62,8 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None):
         deck.append(f".include {ROOT}/benches/pnp_mismatch.inc")
 
     if linear_res:
+        # an extracted resistor names its width in the model (res_xhigh_po_1p41 l=...)
+        cells = re.sub(r"\bsky130_fd_pr__res_xhigh_po_(\d+)p(\d+)\b", r"sky130_fd_pr__res_xhigh_po w=\1.\2", cells)
         n = len(re.findall(r"\bsky130_fd_pr__res_xhigh_po\b", cells))
         if n == 0:
             fail("no res_xhigh_po in the cells' netlist to make linear")

@@ -5,12 +5,37 @@
 
 *---- input pair ---------------------------------------------------------------
 * INN sits on the diode side because stage 2 inverts, so G rises when INP > INN.
-XM1   nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1280 um2 for 1/f noise
-XM2   x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* Eight fingers a device, drawn as a cross-quad over two rows (no n-diffusion over
+* 15 um from a p-tap); the dummies at the rows' ends sit on the tail, off
+XM1A  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8 x 160 um2 for 1/f noise
+XM1B  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1C  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1D  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1E  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1F  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1G  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1H  nd    INN   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2A  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2B  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2C  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2D  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2E  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2F  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2G  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2H  x     INP   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDP1 tail  VSS   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDP2 tail  VSS   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDP3 tail  VSS   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMDP4 tail  VSS   tail  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 *---- load ---------------------------------------------------------------------
-XM3   nd    nd    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ long for 1/f at low gm
-XM4   x     nd    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* two fingers a device, interdigitated ABBA
+XM3A  nd    nd    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ long for 1/f at low gm
+XM3B  nd    nd    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XM4A  x     nd    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XM4B  x     nd    VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMDL1 nd    VDD   nd    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ end dummies, off
+XMDL2 nd    VDD   nd    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 *---- bias ---------------------------------------------------------------------
 XM5   IBN   IBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA from core
@@ -24,6 +49,8 @@ XMEN  IBN   EN_B  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.2
 * XMN2 is a Widlar copy of IBN because a plain copy puts a negative conductance of
 * 0.55 gm(unit) on G.
 XMP2  G     x     VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=14.4 l=3 ad=4.18 as=4.18 pd=29.38 ps=29.38
+* XM5 and XMN2 are drawn as single fingers: the kit's models are binned by finger
+* width, and fingers of 5 and 10 um moved the Widlar current and crossover 3 to 4 %.
 XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8x XM5 W/L
 XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2.9 uA at tt
 
@@ -32,13 +59,86 @@ XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2
 * crossover to 130 kHz at tt. Cc and the mirror gates also tie G to VDD, so with the
 * core off G follows a fast VDD step to within 1.3 %.
 XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=30 $ 44 kOhm
-XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144 $ Cc, 7 x 20.8 pF
-XCC2  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
-XCC3  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
-XCC4  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
-XCC5  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
-XCC6  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
-XCC7  cz    G                sky130_fd_pr__cap_mim_m3_1 w=72 l=144
+XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, 80 x 1.8 pF: the kit draws units up to 30 x 30
+XCC2  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC5  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC6  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC7  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC8  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC9  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC10 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC11 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC12 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC13 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC14 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC15 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC16 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC17 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC18 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC19 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC20 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC21 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC22 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC23 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC24 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC25 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC26 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC27 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC28 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC29 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC30 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC31 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC32 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC33 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC34 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC35 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC36 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC37 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC38 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC39 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC40 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC41 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC42 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC43 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC44 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC45 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC46 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC47 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC48 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC49 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC50 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC51 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC52 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC53 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC54 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC55 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC56 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC57 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC58 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC59 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC60 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC61 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC62 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC63 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC64 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC65 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC66 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC67 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC68 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC69 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC70 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC71 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC72 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC73 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC74 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC75 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC76 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC77 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC78 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC79 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC80 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 *---- G keeper -----------------------------------------------------------------
 * A few nA, so G is not loaded. With the pair starved it copies the pair's leakage
