@@ -21,6 +21,7 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/bowref_core.gds doc/bowref_core_layout.png 900
+	$(PYTHON_EXE) layout/png.py build/layout/bowref_amp.gds doc/bowref_amp_layout.png 1400
 
 # the core first: a failed core stops make, so its verdict is the last one printed
 test: layout
