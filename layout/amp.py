@@ -61,8 +61,7 @@ LOAD_ROWS = [
 # second stage, G keeper (a stack of four in one diffusion) and bias, above the
 # loads and away from the pair
 BIAS_ROWS = [
-    # XM5 and XMN2 stay single fingers: the kit's models are binned by finger width,
-    # and split they moved the second stage's current and the crossover by 3 to 4 %
+    # XM5 and XMN2 stay single fingers, as the schematic says
     [mos("nfet", 10, 4, "VSS IBN", "IBN"),
      mos("nfet", 5, 4, "VSS tail", "IBN"),
      mos("nfet", 40, 2, "sw G", "IBN"),

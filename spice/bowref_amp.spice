@@ -50,7 +50,8 @@ XMEN  IBN   EN_B  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.2
 * 0.55 gm(unit) on G.
 XMP2  G     x     VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=14.4 l=3 ad=4.18 as=4.18 pd=29.38 ps=29.38
 * XM5 and XMN2 are drawn as single fingers: the kit's models are binned by finger
-* width, and fingers of 5 and 10 um moved the Widlar current and crossover 3 to 4 %.
+* width, and in fingers of 5 and 10 um they raised the current 2.6 % and the
+* crossover 4 % (amp_ol, tt).
 XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8x XM5 W/L
 XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2.9 uA at tt
 
