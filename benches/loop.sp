@@ -46,12 +46,5 @@ meas ac g180 find lgdb at=f180
 let gm_db = -g180
 echo "f180_hz = $&f180"
 echo "gm_db = $&gm_db"
-* single-injection figures, for comparison only
-let tvdb = vdb(ac1.tv)
-let tidb = vdb(ti)
-meas ac ugf_v when tvdb=0 fall=1
-meas ac ugf_i when tidb=0 fall=1
-echo "ugf_v_hz = $&ugf_v"
-echo "ugf_i_hz = $&ugf_i"
 .endc
 .end

@@ -22,10 +22,11 @@ meas tran g1 avg v(g) from=110u to=120u
 meas tran gmax max v(g) from=20u to=120u
 meas tran gmin min v(g) from=20u to=120u
 let de = e1 - e0
-let step_overshoot_pct = (emin - e1)/de*100
+let past = (emin - e1)/de*100
 * a response that never passes its final value has no overshoot
-if step_overshoot_pct lt 0
-  let step_overshoot_pct = 0
+let step_overshoot_pct = 0
+if past gt 0
+  let step_overshoot_pct = past
 end
 let dg = g1 - g0
 let gpk = gmax - g1

@@ -22,8 +22,9 @@ def schematic():
     with open(SCHEMATIC) as fh:
         text = fh.read()
     units = re.findall(r"^XCC\w*\s+cz\s+G\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", text, re.M)
-    if not units or len(set(units)) != 1:
-        sys.exit(f"amp.py: Cc in {SCHEMATIC}: expected units of one size, found {sorted(set(units))}")
+    shunt = re.findall(r"^XCG\w*\s+G\s+VDD\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)", text, re.M)
+    if not units or len(set(units + shunt)) != 1:
+        sys.exit(f"amp.py: Cc and CG in {SCHEMATIC}: expected units of one size, found {sorted(set(units + shunt))}")
     res = {}
     for name in ("XRZ", "XRW"):
         m = re.search(rf"^{name}\s+(\S+)\s+(\S+)\s+VSS\s+sky130_fd_pr__res_xhigh_po\s+w=(\S+)\s+l=(\S+)", text, re.M)
@@ -31,7 +32,7 @@ def schematic():
             sys.exit(f"amp.py: no {name} in {SCHEMATIC}")
         res[name] = (m.group(1), m.group(2), float(m.group(3)), float(m.group(4)))
     w, l = (float(v) for v in units[0])
-    return len(units), w, l, res
+    return len(units), len(shunt), w, l, res
 
 
 #---- devices, nets of stripes left to right and of gates ----------------------
@@ -320,13 +321,13 @@ def cap_array(lay, frame, parts, x_right, y):
     # arrays stacked upward, right-aligned; top plates joined by an m4 bus above each
     # array, bottom plates by one below; both buses reach an m3 pin right of the arrays
     x_pin = x_right - 1.0
-    for name in parts:
+    for name, (bot_net, top_net) in parts.items():
         pins = lay.pins_of[name]
         bx0, by0, bx1, by1 = pins["box"]
         dx, dy = x_pin - 2.0 - bx1, y + 4.0 - by0
         lay.place(frame, name, dx + pins["fixed"][0], dy + pins["fixed"][1])
-        for plate, bus_y, stubs, net in (("bot", by0 - 2.0, pins["bot"], "G"),
-                                         ("top", by1 + 2.0, pins["top"], "cz")):
+        for plate, bus_y, stubs, net in (("bot", by0 - 2.0, pins["bot"], bot_net),
+                                         ("top", by1 + 2.0, pins["top"], top_net)):
             y_bus = bus_y + dy
             for s in stubs:
                 ys = (s[1] + dy, y_bus) if plate == "top" else (y_bus, s[3] + dy)
@@ -459,12 +460,19 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     for f in os.listdir(OUT):
         os.remove(os.path.join(OUT, f))
-    n_cc, cw, cl, res = schematic()
-    # Cc: CC_ROWS rows of nx units, or full rows and the rest in one short row
+    n_cc, n_cg, cw, cl, res = schematic()
+    # Cc: CC_ROWS rows of nx units, or full rows and the rest in one short row; CG above
+    # in rows of the same length
     nx = math.ceil(n_cc / CC_ROWS)
     parts = {cap_name(nx, n_cc // nx): (nx, n_cc // nx)}
+    nets = {cap_name(nx, n_cc // nx): ("G", "cz")}
     if n_cc % nx:
         parts[cap_name(n_cc % nx, 1)] = (n_cc % nx, 1)
+        nets[cap_name(n_cc % nx, 1)] = ("G", "cz")
+    for k, count in enumerate([nx] * (n_cg // nx) + ([n_cg % nx] if n_cg % nx else [])):
+        name = cap_name(count, 1) + f"_g{k}"
+        parts[name] = (count, 1)
+        nets[name] = ("VDD", "G")
     rows = PAIR_ROWS + LOAD_ROWS + BIAS_ROWS
     devices = {cell_name(d): d for row in rows for d in row}
     resistors = {res_name(w, l): (w, l) for _, _, w, l in res.values()}
@@ -474,7 +482,7 @@ def main():
     boxes = [lay.pins_of[res_name(w, l)]["box"] for _, _, w, l in rz]
     x_cap = -2.0 - sum(b[2] - b[0] for b in boxes) - GAP["res"] * (len(rz) - 1) - 4.0
     res_row(lay, "L", rz, -2.0, 6.0)
-    cap_array(lay, "L", list(parts), x_cap, 0.0)
+    cap_array(lay, "L", nets, x_cap, 0.0)
     y = stack_rows(lay, "R", PAIR_ROWS + LOAD_ROWS, lambda devs: 0.0, 0.0)
     stack_rows(lay, "R", BIAS_ROWS, lambda devs: 0.0, y + 6.0)
     magic(route(lay), "top.tcl")

@@ -56,10 +56,9 @@ XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11
 XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2.9 uA at tt
 
 *---- Miller compensation ------------------------------------------------------
-* XRZ puts a zero near the G pole (gm2 against 20 pF of mirror gates) and lifts the
-* crossover to 130 kHz at tt. Cc and the mirror gates also tie G to VDD, so with the
-* core off G follows a fast VDD step to within 1.3 %.
-XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=30 $ 44 kOhm
+* XRZ puts a zero near the G pole (gm2 against the mirror gates and CG). Cc, CG and
+* the mirror gates also tie G to VDD, so with the core off G follows a fast VDD step.
+XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=34 $ 50 kOhm
 XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, 80 x 1.8 pF: the kit draws units up to 30 x 30
 XCC2  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC3  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -140,6 +139,22 @@ XCC77 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC78 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC79 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC80 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+*---- G shunt ------------------------------------------------------------------
+* Above the zero Cc is a short and the loop gain is about gm1 RZ gm2 / (2 pi f C(G)),
+* so the gain margin is set by G's capacitance rather than by Cc.
+XCG1  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 12 x 1.8 pF
+XCG2  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG3  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG4  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG5  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG6  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG7  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG8  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG9  G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG10 G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG11 G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCG12 G     VDD              sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 *---- G keeper -----------------------------------------------------------------
 * A few nA, so G is not loaded. With the pair starved it copies the pair's leakage
