@@ -17,9 +17,11 @@ PYTHON_EXE ?= python3
 
 layout:
 	python3 layout/core.py
+	python3 layout/trim.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/bowref_core.gds doc/bowref_core_layout.png 900
+	$(PYTHON_EXE) layout/png.py build/layout/bowref_trim.gds doc/bowref_trim_layout.png 900
 
 # the core first: a failed core stops make, so its verdict is the last one printed
 test: layout
@@ -28,6 +30,7 @@ test: layout
 	python3 tests/test_tport_run.py
 	python3 tests/test_flow_reports.py
 	signoff run signoff/core.toml
+	signoff run signoff/trim.toml
 	signoff run $(CONFIG)
 
 check-args:

@@ -62,10 +62,12 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None):
         deck.append(f".include {ROOT}/benches/pnp_mismatch.inc")
 
     if linear_res:
-        n = len(re.findall(r"\bsky130_fd_pr__res_xhigh_po\b", cells))
+        n = len(re.findall(r"\bsky130_fd_pr__res_xhigh_po(_\dp\d\d)?\b", cells))
         if n == 0:
             fail("no res_xhigh_po in the cells' netlist to make linear")
         cells = re.sub(r"\bsky130_fd_pr__res_xhigh_po\b", "bowref_res_xhigh_po_lin", cells)
+        # a drawn width's name (as extracted) carries its w in the name
+        cells = re.sub(r"\bsky130_fd_pr__res_xhigh_po_(\d)p(\d\d)\b", r"bowref_res_xhigh_po_lin w=\1.\2", cells)
         inc = f"{ROOT}/benches/res_xhigh_po_linear.inc"
         if not tc:
             with open(inc) as fh:

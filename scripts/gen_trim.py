@@ -17,11 +17,12 @@ R3 = 0.0            # ohm, VREF to VSS, 0 = left out
 NCODE = 32
 
 #---- layout choices -----------------------------------------------------------
-W_SEG = 20.0        # um, segments 370-560 ohm, heads about 4 %
-W_MATCH = 8.0       # um, RLO and R2, at least 750 um2 each
-N_LO = 4            # near-equal units of RLO and R2
-N_R2 = 2
-W_R3 = 1.0          # um
+W_RES = 5.73        # um, the kit's widest drawn xhigh_po: every ladder, RLO and R2 unit
+                    #    Segments 390-530 ohm, of which the two heads are 53 ohm.
+N_LO = 4
+N_R2 = 7            # heads 1.2 % of R2 against 1.6 % of Rtap16, 0.4 % apart as when the
+                    #    bracket's zero slope was set (the heads' tc is 2e-3/K above the body's)
+W_R3 = 1.41         # um
 R3_UNIT = 200e3
 W_SW = 16.0         # um, tap tree
                     #    Five in series read about 6.5 kOhm. Wider switches couple VDD into
@@ -35,6 +36,7 @@ L_SW = 0.5          # um
 #   fsub  = substrate voltage term of the body, at its r1 end
 # Each device's l is solved so that R meets its target at T_LAW.
 RS = 2000.0
+L_MIN = 0.5         # um, the kit's generator
 T_LAW = 27.0        # C, trim temperature
 TNOM = 27.0         # C
                     #    ngspice runs the kit's resistors at the global TNOM, not the
@@ -64,7 +66,10 @@ def length_for(r_target, w, v_r1):
     rbody = (r_target - 2 * rhead(w) * fh) / (fb * fsub(v_r1))
     if rbody <= 0:
         raise SystemExit("target %.1f ohm too small for w=%.2f" % (r_target, w))
-    return 0.0592 + rbody * weff / RS
+    l = 0.0592 + rbody * weff / RS
+    if l < L_MIN:
+        raise SystemExit("target %.1f ohm needs l=%.3f, under the kit's %.2f um" % (r_target, l, L_MIN))
+    return l
 
 
 def sw_line(name, d, g, s, b):
@@ -76,7 +81,10 @@ def sw_line(name, d, g, s, b):
 
 
 def res_line(name, a, b, w, l):
-    return "X%s %s %s VSS sky130_fd_pr__res_xhigh_po w=%g l=%.4f" % (name, a, b, w, l)
+    # the kit's name for a drawn width, as Magic extracts it; l on the 10 nm grid that
+    # the kit's generator draws
+    return ("X%s %s %s VSS sky130_fd_pr__res_xhigh_po_%s l=%.2f"
+            % (name, a, b, ("%.2f" % w).replace(".", "p"), l))
 
 
 def rule(title):
@@ -108,8 +116,8 @@ def main():
     for n in range(NCODE - 1):
         rseg = rtap[n] - rtap[n + 1]
         v_r1 = VTOPB + 5e-6 * rtap[n + 1]   # lower end, where r1 sits
-        l = length_for(rseg, W_SEG, v_r1)
-        o(res_line("RS%d" % n, tap[n], tap[n + 1], W_SEG, l))
+        l = length_for(rseg, W_RES, v_r1)
+        o(res_line("RS%d" % n, tap[n], tap[n + 1], W_RES, l))
     o("")
     o(rule("RLO, tap 31 to TOPB, %.2f kOhm" % (rtap[31] / 1e3)))
     o("* same width as R2, so R2/Rtap tracks")
@@ -117,9 +125,9 @@ def main():
     area = 0.0
     for i in range(N_LO):
         v_r1 = VTOPB + 5e-6 * rtap[31] * (N_LO - 1 - i) / N_LO
-        l = length_for(rtap[31] / N_LO, W_MATCH, v_r1)
-        area += W_MATCH * l
-        o(res_line("RLO%d" % i, nodes[i], nodes[i + 1], W_MATCH, l))
+        l = length_for(rtap[31] / N_LO, W_RES, v_r1)
+        area += W_RES * l
+        o(res_line("RLO%d" % i, nodes[i], nodes[i + 1], W_RES, l))
     o("* %.0f um2, ratio sigma about %.2f %%" % (area, 4.64 / math.sqrt(area)))
     o("")
     o(rule("R2, VREF to QCE, %.2f kOhm" % (a.r2 / 1e3)))
@@ -127,9 +135,9 @@ def main():
     area = 0.0
     for i in range(N_R2):
         v_r1 = VQCE + 15e-6 * a.r2 * (N_R2 - 1 - i) / N_R2
-        l = length_for(a.r2 / N_R2, W_MATCH, v_r1)
-        area += W_MATCH * l
-        o(res_line("R2_%d" % i, nodes[i], nodes[i + 1], W_MATCH, l))
+        l = length_for(a.r2 / N_R2, W_RES, v_r1)
+        area += W_RES * l
+        o(res_line("R2_%d" % i, nodes[i], nodes[i + 1], W_RES, l))
     o("* %.0f um2" % area)
     o("")
     n3 = max(1, int(round(a.r3 / R3_UNIT))) if a.r3 > 0 else 0
