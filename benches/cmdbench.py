@@ -69,6 +69,8 @@ def run(title, lines, linear_res=True, tc=True, timeout=3000, folder=None, kit_p
         if n == 0:
             fail("no res_xhigh_po in the cells' netlist to make linear")
         cells = re.sub(r"\bsky130_fd_pr__res_xhigh_po\b", "bowref_res_xhigh_po_lin", cells)
+        # a drawn width's name (as extracted) carries its w in the name
+        cells = re.sub(r"\bsky130_fd_pr__res_xhigh_po_(\d)p(\d\d)\b", r"bowref_res_xhigh_po_lin w=\1.\2", cells)
         inc = f"{ROOT}/benches/res_xhigh_po_linear.inc"
         if not tc:
             with open(inc) as fh:
