@@ -56,9 +56,9 @@ while n < 32
   let n = n + 1
 end
 * 1/Rtap steps, law error, tree resistance
-let law = 65.7k / (1 + 0.0068 * (vector(32) - 16))
+let law = 65.2k / (1 + 0.0068 * (vector(32) - 16))
 let lerr = abs(rt / law - 1) * 100
-let rerr = abs((rt / rt[16]) / (law / 65.7k) - 1) * 100
+let rerr = abs((rt / rt[16]) / (law / 65.2k) - 1) * 100
 let g = 1 / rt
 let dg = (g[1,31] - g[0,30]) * rt[16] * 100
 let rtap16_kohm = rt[16] / 1k
