@@ -135,8 +135,8 @@ development bench is named).
 
 25. **A rebuild drew over the last build**: Magic loaded the top cell that the
     previous run had saved, and the core's sign-off showed VDD shorted to G, GC and
-    other ports with thousands of DRC errors. Fix: layout/core.py empties build/layout
-    first.
+    other ports with thousands of DRC errors. Fix: layout/core.py empties its own
+    folder (build/layout/core; each layout script has one) first.
 26. **Via1 enclosure on the generator's stripes** (3,657 Magic via.5a errors): the
     metal1 stripes are 0.23 um wide, narrower than a via1 with its end enclosure. Fix:
     a 0.26 x 0.38 um metal1 patch at each via.
@@ -259,3 +259,62 @@ development bench is named).
     poly and the gate) that is a lag of 0.8 us, longer than the rise. Not fixed: VREF
     does not overshoot, and a slower rise would cost start-up time (37.9 us of 50 at
     ss_cold). Open in signoff/pending with the earlier attempts.
+
+## Loop at G, the drawn amplifier and the drawn trim
+
+44. **The loop bench overstated the margins** (loop, every corner: gain margin 13.2 to
+    14.0 dB, phase margin 70.2 deg at ff_hot). Cause: it broke INP with one series
+    source and divided by INP - INN, but INN is TOPA, inside the loop, so with INP
+    opened the INN path stayed a closed loop. Fix: the loop is broken at G, which
+    every path passes (the amplifier's output with Cc, keeper and clamp on one side,
+    the mirror gates and the start-up pull on the other), by a voltage and a current
+    injection combined by Middlebrook's formula. The first build then read 9.38 dB
+    and 62.1 deg at ff_hot, 9.97 dB at ss_cold and 10.10 dB at tt.
+45. **More Cc hardly raised the gain margin** (loop, ff_hot): 9 units of the old
+    20.8 pF gave 10.3 dB, 12 gave 11.1, 14 gave 11.5; a lower pair tail (1.75 uA) left
+    it at 9.4. Cause: above RZ's zero Cc is a short, and the loop gain there is about
+    gm1 RZ gm2 / (2 pi f C(G)), set by G's capacitance. A lower RZ breaks the zero's
+    cancellation of the G pole (RZ 24 um: 40 deg). Fix: CG, 22 pF of MIM from G to
+    VDD, with RZ 44 -> 50 kOhm for the moved G pole: 13.1 dB at each corner on the
+    schematic, 12.3 to 12.7 dB with the amplifier and trim drawn (phase margin 63.5 deg
+    at ff_hot). With CG on the schematic the worst corners read: startup_time 37.9 ->
+    37.8 us (ss_cold, -40 C), en_restart 26.1 -> 28.9 us, psrr and noise unchanged
+    to 0.01 dB and 0.01 uVrms, zero_state 0.754 uA (ff_hot).
+46. **The amplifier's pair failed latch-up spacing** (6 Magic LU.2 errors) with
+    fingers of W 40. Cause: the middle of a finger was over 15 um from a p-tap. Fix:
+    eight fingers of W 20 a device.
+47. **The first LVS found Cc on neither G nor cz.** Cause: via3 was painted at 0.2 um,
+    under Magic's 0.32 um via3, so no cut reached the GDS. Fix: 0.32 um.
+48. **LVS counted the amplifier's end dummies as devices.** Cause: their drain and
+    source share a net and their gate does not, and netgen keeps such devices. Fix:
+    the dummies are in the schematic (XMDP1 to XMDP4, XMDL1, XMDL2).
+49. **Splitting XM5 and XMN2 into fingers moved the amplifier** (amp_ol, tt, schematic:
+    5.267 -> 5.404 uA, crossover 27.76 -> 28.89 kHz). Cause: the kit's models are
+    binned by finger width. Fix: both stay single fingers.
+50. **The extraction adds 6.5 pF from G to cz over the MIM array** (amp_ol, tt:
+    crossover 27.76 -> 26.60 kHz). Cause: Magic's sky130A rules count metal4 over
+    metal3 across each unit and take no shield from the top plate, so silicon is
+    likely nearer the schematic. Not fixed: the loop rows are judged on the larger
+    figure.
+51. **The trim ladder could not be drawn** (segments w 20, RLO and R2 w 8; the kit
+    draws res_xhigh_po at 0.35 to 5.73 um only). Fix: every segment and unit at
+    5.73 um with the heads inside each segment's length (53 of about 440 Ohm);
+    trimmed_error, the steps and the spans moved by under 0.01 mV at the three corners,
+    on the schematic and on the extraction. untrimmed_sigma rose from 1.85 to 2.30 mV
+    (tt, 50 samples), since RLO and R2 now have half their old area.
+52. **The extraction named the resistor sky130_fd_pr__res_xhigh_po_5p73** (and _1p41 in
+    the amplifier), which the linear-body swap missed. Fix: benches/cmdbench.py turns a
+    width-named device into the plain name with its w before the swap; the trim's
+    netlist uses the width name as drawn.
+53. **The generator draws l on a 10 nm grid**, so every other 5 nm length came out
+    5 nm long. Fix: scripts/gen_trim.py rounds l to 0.01 um.
+54. **R2 in two units raised the tempco from 7.33 to 9.86 ppm/C** (tempco, tt). Cause:
+    the short segments put more head resistance into Rtap than two long units put
+    into R2, and the heads' tc is 2e-3/K above the body's. Fix: R2 in seven units,
+    whose head share matches the one the zero slope was set with.
+55. **The drawn trim's wiring costs the loop about 1 dB of gain margin** (loop, tt:
+    13.4 -> 12.5 dB). Cause: 3.3 pF of wiring, 0.1 pF a tap and 0.63 pF on XB; removing
+    each group in a copy of the extracted deck gave back 0.4 dB (taps), 0.4 dB (XB)
+    and 0.13 dB (tree and T). Not fixed: 12.3 dB at worst stays above the 10 dB row;
+    the fix would be leaves between their segments and one shared n-well for the tree.
+
