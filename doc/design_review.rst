@@ -7,7 +7,8 @@ bowref design review table
 
 The plan of bowref was reviewed twice before and during its first build: the findings
 R1 to R10 came from a reading of the plan, R11 to R17 from a reading of the first
-build, and C1 and C2 from a second reading of the plan. Each finding is entered once
+build, C1 and C2 from a second reading of the plan, and R18 to R24 from a reading of
+the signed-off build and of the plan's next steps (drawn blocks, the macro, modes). Each finding is entered once
 below with its failing case, its severity, the fix (or the reason for none) and the row
 or run of this project that covers it. Rows are those of signoff/bowref.toml and
 signoff/core.toml (the specification's rows come from signoff/bowref.limits.toml).
@@ -170,6 +171,56 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - bowref_logic5 makes VDDL-good, and READY includes it, so a late VDDL holds
        RSTN_L low and restarts the delay.
      - logic5_func (late-VDDL case), powerup (powerup_forced).
+   * - R18
+     - The tempco over mismatch was judged only by the reference card's XTI sigma (0.3
+       a unit), which the kit's combined card, the one simulated, does not draw; it ties
+       XTI to the IS draw (0.011 a unit).
+     - medium
+     - tempco_mismatch keeps the reference card's draw, printed as unmet and out of
+       reach with its three attempts; tempco_mismatch_kit runs the same samples with the
+       kit's own draw (benches/linres_run.py --kitpnp). The model's yield is given under
+       both draws.
+     - tempco_kit (tempco_mismatch_kit, tempco_mismatch_kit_sigma); tempco
+       (tempco_mismatch, out of reach); `make model-yield` (doc/model_yield.md).
+   * - R19
+     - The loop bench broke INP with one source while INN (TOPA) stayed inside the loop:
+       gain margin 13.2 to 14.0 dB printed against 9.4 to 10.1 dB at G.
+     - high
+     - The loop is broken at G by double injection (Middlebrook). CG, 22 pF from G to
+       VDD, and RZ 50 kOhm bring the gain margin to about 12.3 dB with the amplifier
+       and trim drawn (Design failures, items 44, 45). A closed-loop step on INP checks
+       the margin in the time domain.
+     - loop (phase_margin, gain_margin); loop_step (loop_step_overshoot); the same rows
+       at the crossings, `make crossings` (doc/crossings.md).
+   * - R21
+     - spice/bowref.spice holds XSPICE bridges and a d_cosim element, so it cannot serve
+       the whole macro's LVS.
+     - high (for the macro)
+     - Later work: a structural top of bowref_analog and a generated bowref_tport netlist
+       from the flow, for the macro's own configuration.
+     - The macro is not built yet.
+   * - R22
+     - The trim ladder could not be drawn: segments of w 20 and R2, RLO of w 8, where the
+       kit draws res_xhigh_po at 0.35 to 5.73 um only.
+     - high (for the drawn trim)
+     - Every segment and unit at 5.73 um, the heads in each segment's length, R2 in seven
+       units so that its head share tracks Rtap's (Design failures, items 51 to 54). The
+       trim is drawn (layout/trim.py) and signed off alone.
+     - trim (trimmed_error, trim_monotonic, trim_step, trim_down, trim_up) on the
+       extracted trim; untrim (untrimmed_sigma); signoff/trim.toml (ladder_step_min,
+       DRC, LVS, the crossed-taps layout fault).
+   * - R23
+     - In a sleep mode at a quarter of the current the start-up detector would fire and
+       reset the test port.
+     - high (for the mode)
+     - Later work: keep ISU's current the same in both modes.
+     - The sleep mode is not built.
+   * - R24
+     - Scaling the ladder and R2 together for sleep leaves VREF about 36 mV low and
+       sloped.
+     - medium (for the mode)
+     - Later work: raise R2 / Rtap by about 7.5 % in sleep from the same array.
+     - The sleep mode is not built.
 
 3. Figures
 ==========

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# png.py  picture of the built bowref_core layout
+# png.py  picture of a built layout
 #-------------------------------------------------------------------------------
 # needs KLayout's Python ($PYTHON_EXE)
 import sys
@@ -17,6 +17,7 @@ LAYERS = [   # GDS layer/datatype, colour, drawn over the previous ones
     ("68/20", "#42a5f5"),   # metal1
     ("69/20", "#ffb300"),   # metal2
     ("70/20", "#8d6e63"),   # metal3
+    ("89/44", "#f48fb1"),   # MIM top plate
 ]
 
 

@@ -18,10 +18,13 @@ Trimming VREF to 1.200 V at 27 C sets I, and with it the slope. Stack A runs at 
 the density of the plan's one unit a level, which puts the bracket's zero-slope
 voltage at 1.199 V, so the trim lands on it (Design failures, item 24).
 
-The core (the pnp array and its mirror array) is drawn in Magic by layout/core.py and
-signed off alone in signoff/core.toml (DRC, LVS, one row on the extracted core);
-every bench of the whole reference simulates its extracted netlist. The other blocks
-are simulated from their schematics.
+Three blocks are drawn in Magic, each by its own script, and signed off alone (DRC,
+LVS, one row on the extracted block, one planted layout fault): the core (the pnp
+array and its mirror array; layout/core.py, signoff/core.toml), the error amplifier
+(layout/amp.py, signoff/amp.toml) and the trim ladder with R2 and its tap tree
+(layout/trim.py, signoff/trim.toml). Every bench of the whole reference simulates
+their C-only extractions. The start-up block, the test buffer, the level shifters
+and the 5 V logic are simulated from their schematics.
 
 The test port bowref_tport (rtl/, SystemVerilog on sky130_fd_sc_hd at VDDL) has a
 self-checking Icarus bench and a reset test, and goes through the stock OpenROAD flow
@@ -150,8 +153,8 @@ Two commands do all the set-up and the work:
     .ci/run          # the tests: installs what they use, runs `make test`
 
 `make test` runs the tests of the measurement, model and report scripts (tests/),
-builds the core's layout (`make layout`), then `signoff run signoff/core.toml` and
-`signoff run signoff/bowref.toml`. While designing, one bench at one corner:
+builds the drawn blocks (`make layout`), then `signoff run` on signoff/core.toml,
+signoff/amp.toml, signoff/trim.toml and signoff/bowref.toml. While designing, one bench at one corner:
 `make sim BENCH=noise CORNER=tt` (an unknown bench or corner stops with a message
 naming the valid ones). Longer runs, outside CI, record their results in doc/:
 `make model-yield` (the model's 10,000-draw Monte Carlo, trim search and tester
@@ -165,7 +168,8 @@ the test port's Icarus benches and its flow alone.
 
 - `signoff`, the machine's sign-off command: it judges every row of the
   specification's check (signoff/bowref.limits.toml, locked), the project's own
-  rows (signoff/bowref.toml) and the drawn core (signoff/core.toml). Its last line is
+  rows (signoff/bowref.toml) and the drawn blocks (signoff/core.toml, amp.toml,
+  trim.toml). Its last line is
   the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
   that failed is on the pending list signoff/pending (each row with its best figure
   and reason), which `.ci/run` prints; it is not a sign-off.
@@ -188,15 +192,16 @@ the test port's Icarus benches and its flow alone.
   the stock OpenROAD flow, with its constraints.
 - model/: the model of the reference (bowref_model.py); benches/model_run.py builds
   it from its block benches at a corner and checks it against the transistors.
-- layout/: the core's layout script (core.py) and its picture's (png.py).
+- layout/: the drawn blocks' scripts (core.py, amp.py, trim.py), each working in its
+  own folder under build/layout, and the pictures' script (png.py).
 - benches/: the decks and command benches; benches/measure.py computes the figures
   that the command benches print.
 - tests/: the tests of the measurement, model, test-port and flow-report scripts, and
   their cases (tests/cases/); tests/faults/: the planted faults, each a patch whose
   first lines call it a deliberate test bug.
 - crossings/crossings.toml: the corner crossings (`make crossings`).
-- doc/datasheet.md: the datasheet; doc/plots/ and doc/bowref_core_layout.png: its
-  pictures. doc/design_review.rst: the review table. doc/notes.md: design failures
+- doc/datasheet.md: the datasheet; doc/plots/ and the layout pictures
+  doc/bowref_core_layout.png, doc/bowref_amp_layout.png, doc/bowref_trim_layout.png. doc/design_review.rst: the review table. doc/notes.md: design failures
   met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md, doc/mismatch_corners.md,
   doc/model_yield.md: recorded
   runs, each written by the script named in its first lines.
