@@ -1,9 +1,11 @@
-bowref tbuf_loop: test buffer loop gain, broken at its feedback sense
+bowref tbuf_loop: test buffer loop gain at its feedback sense, double injection
 *-------------------------------------------------------------------------------
-* tbuf_loop.sp  test buffer phase margin, each selection
+* tbuf_loop.sp  test buffer phase and gain margin, each selection
 *-------------------------------------------------------------------------------
 * The inputs are the running core's own nodes, so each sits at its level for the
-* corner.
+* corner. Two AC runs at the same break, a voltage and a current injection, give
+* the loop gain by Middlebrook's formula, T = (Tv Ti - 1)/(Tv + Ti + 2); the margins
+* of Tv alone are printed beside it.
 
 .param sel = 0
 .param on_vbe  = {sel == 0 ? 1 : 0}
@@ -31,6 +33,7 @@ EBEN  ben 0 vdd 0 1
 *---- buffer, loop broken, tester load -----------------------------------------
 XTBUF vdd 0 vbe topa topb tout tsense s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
 VBRK  tsense tout dc 0 ac 1 $ break at the gates
+IINJ  0 tsense dc 0 ac 0
 RT    tout tl 1k
 CT    tl 0 100p
 
@@ -65,8 +68,20 @@ foreach name vbe topa topb
     echo "error: the reference is not running"
     set ok = 0
   end
+  * voltage injection
+  alter vbrk acmag = 1
+  alter iinj acmag = 0
   ac dec 40 1 1g
-  let lg = -v(tout)/v(tsense)
+  let tv = -v(tout)/v(tsense)
+  set pv = $curplot
+  * current injection: iy into TOUT's side, the rest into the gates
+  alter vbrk acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 1 1g
+  let iy = i(vbrk)
+  let ti = iy/(1 - iy)
+  let tv = {$pv}.tv
+  let lg = (tv*ti - 1)/(tv + ti + 2)
   let lgdb = vdb(lg)
   let lgph = 180/pi*cph(lg)
   meas ac ugf when lgdb=0 fall=1
@@ -76,12 +91,32 @@ foreach name vbe topa topb
   let pm = 180 + phu
   let gmd = -g180
   let dcg = lgdb[0]
+  * the gates' impedance over TOUT's, where a single source is right only if large
+  let zx = v(tsense)/(1 - iy)
+  let zy = (tv + 1)/(iy/v(tsense) + 1/zx)
+  let zr = mag(zx/zy)
+  meas ac zr_ugf find zr at=ugf
+  meas ac zr_180 find zr at=f180
+  * the single source's own reading
+  let tvdb = vdb(tv)
+  let tvph = 180/pi*cph(tv)
+  meas ac ugfv when tvdb=0 fall=1
+  meas ac phuv find tvph when tvdb=0 fall=1
+  meas ac f180v when tvph=-180 fall=1
+  meas ac g180v find tvdb at=f180v
+  let pmv = 180 + phuv
+  let gmv = -g180v
   echo "selection $name: DC loop gain $&dcg dB"
+  echo "selection $name: gates over TOUT impedance $&zr_ugf at crossover, $&zr_180 at -180 deg"
+  echo "selection $name: single source pm $&pmv deg, gm $&gmv dB, crossover $&ugfv Hz, -180 deg at $&f180v Hz"
+  echo "selection $name: double injection -180 deg at $&f180 Hz"
   if $ok eq 1
     echo "pm_deg = $&pm"
     echo "gm_db = $&gmd"
     echo "ugf_hz = $&ugf"
     echo "tbuf_pm_{$name}_deg = $&pm"
+    echo "pm_single_deg = $&pmv"
+    echo "gm_single_db = $&gmv"
   end
   destroy all
   let k = k + 1
