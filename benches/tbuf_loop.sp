@@ -86,24 +86,40 @@ foreach name vbe topa topb
   let lgph = 180/pi*cph(lg)
   meas ac ugf when lgdb=0 fall=1
   meas ac phu find lgph when lgdb=0 fall=1
-  meas ac f180 when lgph=-180 fall=1
-  meas ac g180 find lgdb at=f180
   let pm = 180 + phu
-  let gmd = -g180
   let dcg = lgdb[0]
+  let nf = length(frequency) - 1
+  let fend = frequency[nf]
+  * Where the phase stays above -180 deg to the sweep's end, the margin at the end
+  * is printed: the gain only falls beyond it, so that is a lower bound.
   * the gates' impedance over TOUT's, where a single source is right only if large
   let zx = v(tsense)/(1 - iy)
   let zy = (tv + 1)/(iy/v(tsense) + 1/zx)
   let zr = mag(zx/zy)
   meas ac zr_ugf find zr at=ugf
-  meas ac zr_180 find zr at=f180
+  if vecmin(lgph) lt -180
+    meas ac f180 when lgph=-180 fall=1
+    meas ac g180 find lgdb at=f180
+    meas ac zr_180 find zr at=f180
+  else
+    let f180 = fend
+    let g180 = lgdb[nf]
+    let zr_180 = zr[nf]
+    echo "selection $name: phase above -180 deg to $&fend Hz"
+  end
+  let gmd = -g180
   * the single source's own reading
   let tvdb = vdb(tv)
   let tvph = 180/pi*cph(tv)
   meas ac ugfv when tvdb=0 fall=1
   meas ac phuv find tvph when tvdb=0 fall=1
-  meas ac f180v when tvph=-180 fall=1
-  meas ac g180v find tvdb at=f180v
+  if vecmin(tvph) lt -180
+    meas ac f180v when tvph=-180 fall=1
+    meas ac g180v find tvdb at=f180v
+  else
+    let f180v = fend
+    let g180v = tvdb[nf]
+  end
   let pmv = 180 + phuv
   let gmv = -g180v
   echo "selection $name: DC loop gain $&dcg dB"
