@@ -90,13 +90,13 @@ foreach name vbe topa topb
   let dcg = lgdb[0]
   let nf = length(frequency) - 1
   let fend = frequency[nf]
-  * Where the phase stays above -180 deg to the sweep's end, the margin at the end
-  * is printed: the gain only falls beyond it, so that is a lower bound.
   * the gates' impedance over TOUT's, where a single source is right only if large
   let zx = v(tsense)/(1 - iy)
   let zy = (tv + 1)/(iy/v(tsense) + 1/zx)
   let zr = mag(zx/zy)
   meas ac zr_ugf find zr at=ugf
+  * Where the phase stays above -180 deg to the sweep's end, the margin at the end
+  * is printed: the gain only falls beyond it, so that is a lower bound.
   if vecmin(lgph) lt -180
     meas ac f180 when lgph=-180 fall=1
     meas ac g180 find lgdb at=f180

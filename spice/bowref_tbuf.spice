@@ -20,9 +20,9 @@ XMNB  NB   NB   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.
 XMCPB PB   BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMCNB NB   BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-*---- first-stage load, 0.25 uA a side -----------------------------------------
+*---- first-stage load, 0.5 uA a side ------------------------------------------
 * L 20 puts the load in strong inversion, so its mismatch reaches the input at
-* under a third
+* about a fifth
 XMD   D    D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20  ad=1.16  as=1.16  pd=8.58 ps=8.58
 XMO   O1   D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20  ad=1.16  as=1.16  pd=8.58 ps=8.58
 * off clamp, long to limit its pull through Cc
@@ -36,8 +36,7 @@ XNA1a O1   TOPA   TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2
 XNA1b O1   TOPA   TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XNA2a D    TSENSE TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XNA2b D    TSENSE TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-* 0.5 uA tails: at 1 uA the native pairs' gm put the crossover near 250 kHz
-XNTA  TA   NB     TAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNTA  TA   NB     TAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
 XSA   TAS  S1     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 *---- TOPB pair ----------------------------------------------------------------
@@ -45,7 +44,7 @@ XNB1a O1   TOPB   TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2
 XNB1b O1   TOPB   TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XNB2a D    TSENSE TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XNB2b D    TSENSE TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNTB  TB   NB     TBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNTB  TB   NB     TBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
 XSB   TBS  S2     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 *---- VBE pair -----------------------------------------------------------------
@@ -56,12 +55,12 @@ XNV1a O1   VBE    TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1
 XNV1b O1   VBE    TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
 XNV2a D    TSENSE TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
 XNV2b D    TSENSE TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
-XNTV  TV   NB     TVS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=4   ad=0.29  as=0.29  pd=2.58 ps=2.58
+XNTV  TV   NB     TVS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
 XSV   TVS  S0     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 *---- second stage -------------------------------------------------------------
 XSP   PS   BENB   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=0.5 ad=4.64  as=4.64  pd=32.58 ps=32.58
-* O1 sits 0.05 to 0.2 V above D, which the first stage's gain leaves as under
+* O1 sits 0.2 to 0.35 V above D, which the first stage's gain leaves as under
 * 1 mV at the input
 XPO   TOUT O1     PS  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32  l=2   ad=9.28  as=9.28  pd=64.58 ps=64.58
 XNO   TOUT NB     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16  l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
