@@ -71,13 +71,13 @@ foreach name vbe topa topb
   * voltage injection
   alter vbrk acmag = 1
   alter iinj acmag = 0
-  ac dec 40 1 1g
+  ac dec 40 1 30g
   let tv = -v(tout)/v(tsense)
   set pv = $curplot
   * current injection: iy into TOUT's side, the rest into the gates
   alter vbrk acmag = 0
   alter iinj acmag = 1
-  ac dec 40 1 1g
+  ac dec 40 1 30g
   let iy = i(vbrk)
   let ti = iy/(1 - iy)
   let tv = {$pv}.tv
@@ -88,24 +88,23 @@ foreach name vbe topa topb
   meas ac phu find lgph when lgdb=0 fall=1
   let pm = 180 + phu
   let dcg = lgdb[0]
-  let nf = length(frequency) - 1
-  let fend = frequency[nf]
   * the gates' impedance over TOUT's, where a single source is right only if large
   let zx = v(tsense)/(1 - iy)
   let zy = (tv + 1)/(iy/v(tsense) + 1/zx)
   let zr = mag(zx/zy)
   meas ac zr_ugf find zr at=ugf
-  * Where the phase stays above -180 deg to the sweep's end, the margin at the end
-  * is printed: the gain only falls beyond it, so that is a lower bound.
+  * The gain is not monotonic above 1 GHz, so the sweep runs on until the phase
+  * crosses -180 deg; without a crossing there is no gain margin to print.
+  let f180 = 0
+  let g180 = 0
+  let zr_180 = 0
   if vecmin(lgph) lt -180
     meas ac f180 when lgph=-180 fall=1
     meas ac g180 find lgdb at=f180
     meas ac zr_180 find zr at=f180
   else
-    let f180 = fend
-    let g180 = lgdb[nf]
-    let zr_180 = zr[nf]
-    echo "selection $name: phase above -180 deg to $&fend Hz"
+    echo "error: the loop phase of $name stays above -180 deg to 30 GHz"
+    set ok = 0
   end
   let gmd = -g180
   * the single source's own reading
@@ -113,18 +112,22 @@ foreach name vbe topa topb
   let tvph = 180/pi*cph(tv)
   meas ac ugfv when tvdb=0 fall=1
   meas ac phuv find tvph when tvdb=0 fall=1
+  let f180v = 0
+  let g180v = 0
+  set gv = 0
   if vecmin(tvph) lt -180
     meas ac f180v when tvph=-180 fall=1
     meas ac g180v find tvdb at=f180v
-  else
-    let f180v = fend
-    let g180v = tvdb[nf]
+    set gv = 1
   end
   let pmv = 180 + phuv
   let gmv = -g180v
+  let fhi = 10*ugfv
+  meas ac tvhi max tvdb from=$&fhi to=30e9
   echo "selection $name: DC loop gain $&dcg dB"
   echo "selection $name: gates over TOUT impedance $&zr_ugf at crossover, $&zr_180 at -180 deg"
   echo "selection $name: single source pm $&pmv deg, gm $&gmv dB, crossover $&ugfv Hz, -180 deg at $&f180v Hz"
+  echo "selection $name: single source gain up to $&tvhi dB above ten times the crossover"
   echo "selection $name: double injection -180 deg at $&f180 Hz"
   if $ok eq 1
     echo "pm_deg = $&pm"
@@ -132,7 +135,9 @@ foreach name vbe topa topb
     echo "ugf_hz = $&ugf"
     echo "tbuf_pm_{$name}_deg = $&pm"
     echo "pm_single_deg = $&pmv"
-    echo "gm_single_db = $&gmv"
+    if $gv eq 1
+      echo "gm_single_db = $&gmv"
+    end
   end
   destroy all
   let k = k + 1
