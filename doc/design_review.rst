@@ -192,6 +192,18 @@ the function, medium where it breaks an own row or a margin, low otherwise.
        the margin in the time domain.
      - loop (phase_margin, gain_margin); loop_step (loop_step_overshoot); the same rows
        at the crossings, `make crossings` (doc/crossings.md).
+   * - R20
+     - The test buffer's pairs (W 0.5 L 4 and W 1 L 4), its W2 L2 load and its fold sinks
+       gave errors up to 54.7 mV over 10 fixed-seed samples at tt, against rows of 5 mV
+       that ran nominal only; g5v0d10v5 pairs large enough for 5 mV put over 20 fC into
+       the core nodes.
+     - high (for the readout)
+     - Native 5 V input pairs in two fingers a device (TOPA and TOPB 2 x W10 L4, VBE
+       2 x W5 L8, unfolded), a W4 L20 load (Design failures, items 56 to 61). The test
+       buffer's loop is measured by double injection at TSENSE.
+     - tbuf_func (tbuf_error_vbe_mismatch, tbuf_error_topa_mismatch,
+       tbuf_error_topb_mismatch, 10 samples); tbuf_inject (tbuf_charge_vbe, _topa,
+       _topb); mux (test_mux); tbuf_loop (tbuf_phase_margin, tbuf_gain_margin).
    * - R21
      - spice/bowref.spice holds XSPICE bridges and a d_cosim element, so it cannot serve
        the whole macro's LVS.

@@ -317,4 +317,40 @@ development bench is named).
     each group in a copy of the extracted deck gave back 0.4 dB (taps), 0.4 dB (XB)
     and 0.13 dB (tree and T). Not fixed: 12.3 dB at worst stays above the 10 dB row;
     the fix would be leaves between their segments and one shared n-well for the tree.
+56. **The test buffer's error over mismatch reached 54.7 mV** (tbuf_func, tt, worst of
+    10 samples: VBE 54.7, TOPA 25.4, TOPB 27.2 mV, against 5). Cause: the pairs had
+    2 and 4 um2 gates, the W2 L2 load had more gm than the pairs, so its mismatch
+    reached the input 1.5 to 2 times over, and the W2 L4 fold sinks 3.3 times over.
+    Fix: item 57.
+57. **Larger g5v0d10v5 pairs moved 80 to 180 fC into the core nodes** (tbuf_inject;
+    2 x W10 L10 put 111 fC into TOPA, 2 x W7 L2 17 fC with 6.3 mV of error). Cause: in
+    the kit's model the 5 V nfet's gate-to-source capacitance stays near half of
+    Cox W L deep into weak inversion, so the charge of an event grows with gate area
+    (about 0.55 fC/um2 at 1 uA) while the offset falls as its square root; no g5v0d10v5
+    size holds both 5 mV and 20 fC on TOPA. Fix: the three pairs are the kit's 5 V
+    native nfet (nfet_05v0_nvt), which moves 6.1 fC where a W40 L2 g5v0d10v5 moves 43.6
+    and matches at 6.0 mV um against 8.2: TOPA and TOPB pairs 2 x W10 L4 a side, VBE
+    pair 2 x W5 L8 a side and no longer folded, load W4 L20. Worst of 10 samples at tt:
+    1.83, 1.85 and 2.68 mV; charge 15.4, 8.5 and 10.5 fC at ff_hot; test_mux 12 uV.
+    The specification's block list names g5v0d10v5 MOS; the native device is the one
+    exception, in the test buffer's pairs alone.
+58. **The VBE pair's fold sinks came on after its tail: 160 fC into VBE** (tbuf_inject,
+    an intermediate design). Cause: FA and FB rose to 2.95 V before the long sinks,
+    biased from a PB copy, conducted. Fix: the fold was removed (item 57).
+59. **Fixed-seed draws follow the instance order.** Deleting one capacitor moved the
+    VBE worst of 10 from 3.6 to 4.96 mV. Fix: the pairs are sized against the sigma
+    estimated from the devices' sensitivities (about 1.05 mV), not against one draw.
+60. **A single-source break at TSENSE gives no gain margin with the native pairs**
+    (tbuf_loop). Cause: with the larger gates the impedance ratio across the break
+    falls to 0.4 to 7 at high frequency, the single source's gain returns to +10.6 to
+    +14.6 dB above ten times the crossover and its phase never reaches -180 deg (with
+    the old pairs it read the gain margin 3 to 9 dB low). Fix: double injection at
+    TSENSE, swept to 30 GHz; the bench fails when the phase never crosses -180 deg.
+    Phase margin 60.0 deg at worst (ff_hot), gain margin 48.2 dB (ff_hot, VBE, at
+    179 MHz).
+61. **Half the buffer's tail current left TOUT 1.2 V short of TOPA at the serial-trim
+    read** (serial_trim, ss_cold). Cause: slewing into 100 pF through 1 kOhm at
+    0.5 uA tails. Fix: the tails stay at 1 uA; a 10 mV step overshoots 8.2 % at tt
+    and 11.9 % at ff_hot (tbuf_func), since the crossover rose to 134 to 248 kHz with
+    the native pairs.
 
