@@ -43,7 +43,7 @@ check-args:
 sim: check-args layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-REVIEW_ROWS := tempco,phase_margin,gain_margin,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,power_sequence,model_agreement,model_stack_ratio
+REVIEW_ROWS := tempco,phase_margin,gain_margin,loop_step_overshoot,tbuf_phase_margin,tbuf_gain_margin,tbuf_error_vbe_mismatch,tbuf_error_topa_mismatch,tbuf_error_topb_mismatch,trimmed_error,trim_monotonic,trim_step,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,tempco_mismatch_kit,power_sequence,model_agreement,model_stack_ratio
 RUN_NAME ?= signoff run signoff/bowref.toml
 COMMIT   ?= $(shell git describe --always --dirty)
 
