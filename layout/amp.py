@@ -6,8 +6,9 @@
 import math
 import os
 import re
-import subprocess
 import sys
+
+from magic_batch import magic, merge, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "amp")
@@ -87,29 +88,6 @@ CC_ROWS = 5                  # Cc rows, about the height of the transistor rows
 ISO = (1.5, 2.6, 3.2, 3.7)   # from the guard ring: n-well ring in, tap centre, deep n-well, n-well ring out
 
 
-def snap(v):
-    return round(v * 200) / 200
-
-
-#---- Magic in batch -----------------------------------------------------------
-
-def magic(tcl, name):
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic",
-                      "sky130A.magicrc")
-    if not os.path.isfile(rc):
-        sys.exit(f"amp.py: no {rc}: set PDK_ROOT to the kit")
-    path = os.path.join(OUT, name)
-    with open(path, "w") as fh:
-        fh.write(tcl + "\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path],
-                       cwd=OUT, capture_output=True, text=True, timeout=600)
-    log = path[:-4] + ".log"
-    with open(log, "w") as fh:
-        fh.write(p.stdout + p.stderr)
-    if p.returncode != 0 or re.search(r"^(Error|.*\bfailed\b)", p.stdout + p.stderr, re.M):
-        sys.exit(f"amp.py: magic failed on {name}; see {log}")
-
-
 def cell_name(d):
     size = f"w{d['w']}_l{d['l']}".replace(".", "p")
     return f"{CELL}_{d['kind'][0]}_{size}_nf{len(d['stripes']) - 1}"
@@ -144,7 +122,7 @@ def generate(devices, resistors, caps, unit):
         gen(name, f"sky130::sky130_fd_pr__cap_mim_m3_1 inst_{name} w {unit[0]} l {unit[1]} "
                   f"nx {nx} ny {ny}")
     tcl.append("writeall force " + " ".join(sorted(devices) + sorted(resistors) + sorted(caps)))
-    magic("\n".join(tcl), "devices.tcl")
+    magic("\n".join(tcl), "devices.tcl", OUT)
     pins = {name: mos_pins(name, d) for name, d in devices.items()}
     pins.update({name: res_pins(name) for name in resistors})
     pins.update({name: cap_pins(name) for name in caps})
@@ -200,16 +178,6 @@ def cap_pins(name):
         sys.exit(f"amp.py: {name}: {len(top)} top-plate and {len(bot)} bottom-plate stubs")
     y1 = max(max(s[3] for s in m4), y_top)
     return {"box": [x0, y0, x1, y1], "fixed": box, "top": top, "bot": bot}
-
-
-def merge(rects):
-    shapes = []
-    for r in rects:
-        for s in [s for s in shapes if r[0] <= s[2] and s[0] <= r[2] and r[1] <= s[3] and s[1] <= r[3]]:
-            shapes.remove(s)
-            r = [min(r[0], s[0]), min(r[1], s[1]), max(r[2], s[2]), max(r[3], s[3])]
-        shapes.append(r)
-    return shapes
 
 
 #---- placement ----------------------------------------------------------------
@@ -485,7 +453,7 @@ def main():
     cap_array(lay, "L", nets, x_cap, 0.0)
     y = stack_rows(lay, "R", PAIR_ROWS + LOAD_ROWS, lambda devs: 0.0, 0.0)
     stack_rows(lay, "R", BIAS_ROWS, lambda devs: 0.0, y + 6.0)
-    magic(route(lay), "top.tcl")
+    magic(route(lay), "top.tcl", OUT)
     gds = os.path.join(os.path.dirname(OUT), CELL + ".gds")
     if not os.path.isfile(gds):
         sys.exit(f"amp.py: magic wrote no {gds}")

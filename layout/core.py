@@ -5,8 +5,9 @@
 
 import os
 import re
-import subprocess
 import sys
+
+from magic_batch import magic, merge, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "core")
@@ -113,29 +114,6 @@ BAND_GAP = 0.8
 ROW_GAP = 2.5
 
 
-def snap(v):
-    return round(v * 200) / 200
-
-
-#---- Magic in batch -----------------------------------------------------------
-
-def magic(tcl, name):
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic",
-                      "sky130A.magicrc")
-    if not os.path.isfile(rc):
-        sys.exit(f"core.py: no {rc}: set PDK_ROOT to the kit")
-    path = os.path.join(OUT, name)
-    with open(path, "w") as fh:
-        fh.write(tcl + "\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path],
-                       cwd=OUT, capture_output=True, text=True, timeout=300)
-    log = path[:-4] + ".log"
-    with open(log, "w") as fh:
-        fh.write(p.stdout + p.stderr)
-    if p.returncode != 0 or re.search(r"^(Error|.*\bfailed\b)", p.stdout + p.stderr, re.M):
-        sys.exit(f"core.py: magic failed on {name}; see {log}")
-
-
 def cell_name(d):
     size = f"w{d['w']}_l{d['l']}".replace(".", "p")
     return f"{CELL}_{d['kind'][0]}_{size}_nf{len(d['stripes']) - 1}"
@@ -153,7 +131,7 @@ def generate(devices):
                 f"select cell inst_{name}",
                 f"cellname rename [instance list celldef inst_{name}] {name}"]
     tcl.append("writeall force " + " ".join(sorted(devices)))
-    magic("\n".join(tcl), "devices.tcl")
+    magic("\n".join(tcl), "devices.tcl", OUT)
     return {name: read_pins(name, d) for name, d in devices.items()}
 
 
@@ -174,16 +152,6 @@ def read_pins(name, d):
     if box is None or len(tall) != nf + 3 or len(wide) != nf:
         sys.exit(f"core.py: {name}: {len(tall)} stripes and {len(wide)} gate bars, expected {nf + 3} and {nf}")
     return {"box": box, "ring": [tall[0], tall[-1]], "stripes": tall[1:-1], "gates": wide}
-
-
-def merge(rects):
-    shapes = []
-    for r in rects:
-        for s in [s for s in shapes if r[0] <= s[2] and s[0] <= r[2] and r[1] <= s[3] and s[1] <= r[3]]:
-            shapes.remove(s)
-            r = [min(r[0], s[0]), min(r[1], s[1]), max(r[2], s[2]), max(r[3], s[3])]
-        shapes.append(r)
-    return shapes
 
 
 #---- placement ----------------------------------------------------------------
@@ -388,7 +356,7 @@ def main():
     top = pnp_array(lay)
     stack_rows(lay, "L", BIAS_ROWS, lambda devs: -2.0 - row_width(lay.pins_of, devs), top + ROW_GAP + 1.0)
     stack_rows(lay, "R", MIRROR_ROWS, lambda devs: 0.0, 0.0)
-    magic(route(lay), "top.tcl")
+    magic(route(lay), "top.tcl", OUT)
     gds = os.path.join(os.path.dirname(OUT), CELL + ".gds")
     if not os.path.isfile(gds):
         sys.exit(f"core.py: magic wrote no {gds}")

@@ -5,8 +5,9 @@
 
 import os
 import re
-import subprocess
 import sys
+
+from magic_batch import magic, merge, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "trim")
@@ -97,29 +98,6 @@ BAND_GAP = 0.8
 ROW_GAP = 2.5
 
 
-def snap(v):
-    return round(v * 200) / 200
-
-
-#---- Magic in batch -----------------------------------------------------------
-
-def magic(tcl, name):
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic",
-                      "sky130A.magicrc")
-    if not os.path.isfile(rc):
-        sys.exit(f"trim.py: no {rc}: set PDK_ROOT to the kit")
-    path = os.path.join(OUT, name)
-    with open(path, "w") as fh:
-        fh.write(tcl + "\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, path],
-                       cwd=OUT, capture_output=True, text=True, timeout=300)
-    log = path[:-4] + ".log"
-    with open(log, "w") as fh:
-        fh.write(p.stdout + p.stderr)
-    if p.returncode != 0 or re.search(r"^(Error|.*\bfailed\b)", p.stdout + p.stderr, re.M):
-        sys.exit(f"trim.py: magic failed on {name}; see {log}")
-
-
 def cell_name(d):
     if d["kind"] == "res":
         return f"{CELL}_r_l{d['l']:.3f}".replace(".", "p")
@@ -143,7 +121,7 @@ def generate(devices):
                 f"select cell inst_{name}",
                 f"cellname rename [instance list celldef inst_{name}] {name}"]
     tcl.append("writeall force " + " ".join(sorted(devices)))
-    magic("\n".join(tcl), "devices.tcl")
+    magic("\n".join(tcl), "devices.tcl", OUT)
     return {name: read_pins(name, d) for name, d in devices.items()}
 
 
@@ -170,16 +148,6 @@ def read_pins(name, d):
         return {"box": box, "ring": tall, "pads": wide}
     wide.sort(key=lambda s: s[0])
     return {"box": box, "ring": [tall[0], tall[-1]], "stripes": tall[1:-1], "gates": wide}
-
-
-def merge(rects):
-    shapes = []
-    for r in rects:
-        for s in [s for s in shapes if r[0] <= s[2] and s[0] <= r[2] and r[1] <= s[3] and s[1] <= r[3]]:
-            shapes.remove(s)
-            r = [min(r[0], s[0]), min(r[1], s[1]), max(r[2], s[2]), max(r[3], s[3])]
-        shapes.append(r)
-    return shapes
 
 
 #---- placement ----------------------------------------------------------------
@@ -338,7 +306,7 @@ def main():
     devices = {cell_name(d): d for row in rows for d in row}
     lay = Layout(generate(devices))
     stack_rows(lay, rows, 0.0)
-    magic(route(lay), "top.tcl")
+    magic(route(lay), "top.tcl", OUT)
     gds = os.path.join(os.path.dirname(OUT), CELL + ".gds")
     if not os.path.isfile(gds):
         sys.exit(f"trim.py: magic wrote no {gds}")
