@@ -136,7 +136,9 @@ def main():
     fig, (ax1, ax2) = figure("VREF after 0.5 V VDD steps with 100 ns edges, then 100 nA of load (line_load bench)",
                              run, rows=2)
     for c in CORNERS:
-        t, v, d = columns(os.path.join(spec, "line_load", c, "line_load_curve.txt"), 0, 1, 3)
+        rows = [r for r in zip(*columns(os.path.join(spec, "line_load", c, "line_load_curve.txt"), 0, 1, 3))
+                if r[0] >= 150e-6]
+        t, v, d = zip(*rows)
         base = next(x for tt, x in zip(t, v) if tt >= 190e-6)
         line, = ax1.plot([x * 1e6 for x in t], [(x - base) * 1e3 for x in v], lw=0.8, label=f"{c} VREF")
         ax2.plot([x * 1e6 for x in t], d, lw=0.8, color=line.get_color(), label=f"{c} VDD")
