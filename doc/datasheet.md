@@ -17,15 +17,16 @@ Rtap(code). An output branch carries 3I through R2 into QC:
     VREF = VEB(QC) + 3 I R2
 
 Every figure here is simulated. A figure's source is one of these: the whole
-reference with the drawn core's C-only extraction and the other blocks' schematics
-("extracted core"), a block alone from its schematic ("schematic"), the model of
-section 7 ("model"), the test port's RTL in Icarus ("RTL"), or the test port after the
-stock OpenROAD flow ("routed"). Unless a figure says otherwise it comes from one run,
-`.ci/run` on a clean clone of commit e90c979 (`signoff run signoff/core.toml`, then
-`signoff run signoff/bowref.toml`; the sign-off took 1004 s on 8 cores). README.md's
-results table holds every row of that run. "Worst" is over the corners tt (5.0 V,
-27 C), ss_cold (4.5 V, -40 C, resistors and capacitors high) and ff_hot (5.5 V,
-125 C, resistors and capacitors low).
+reference with the C-only extractions of the three drawn blocks (core, error amplifier,
+trim ladder) and the other blocks' schematics ("extracted"), a block alone from its
+schematic ("schematic"), the model of section 7 ("model"), the test port's RTL in
+Icarus ("RTL"), or the test port after the stock OpenROAD flow ("routed"). Unless a
+figure says otherwise it comes from one run, `signoff run signoff/bowref.toml` on
+commit dba617b (the sign-off took 1225 s on 8 cores), with the drawn blocks signed off
+alone by signoff/core.toml, amp.toml and trim.toml. README.md's results table holds
+every row of that run. "Worst" is over the corners tt (5.0 V, 27 C), ss_cold (4.5 V,
+-40 C, resistors and capacitors high) and ff_hot (5.5 V, 125 C, resistors and
+capacitors low).
 
 ## 2. Pins
 
@@ -72,39 +73,54 @@ corner's process and supply at 27 C.
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| VREF error at 27 C after trim | +-3 mV | -1.43 mV | ss_cold | extracted core |
-| untrimmed error, code 16, 27 C | +-45 mV | -1.43 mV | ss_cold | extracted core |
-| untrimmed error, sigma of 50 mismatch samples | 11.25 mV | 1.85 mV | tt | extracted core |
-| tempco after trim, -40 to 125 C (box) | 50 ppm/C | 7.64 ppm/C | ss_cold | extracted core |
-| output noise, 10 Hz to 10 kHz | 25 uVrms | 15.99 uVrms | ss_cold | extracted core |
-| PSRR at 1 kHz | 55 dB min | 62.8 dB | ss_cold | extracted core |
-| loop phase margin, 100 pF on VREF | 55 deg min | 70.2 deg | ff_hot | extracted core |
-| loop gain margin | 10 dB min | 13.2 dB | ss_cold | extracted core |
-| test buffer phase margin, 1 kOhm + 100 pF | 45 deg min | 72.2 deg | ff_hot | extracted core |
-| supply current, test mode off | 120 uA (tt) | 115.9 uA | tt | extracted core |
-| supply current at every corner | 250 uA | 229.4 uA | ff_hot | extracted core |
-| start-up from a 10 us ramp, VREF within 1% | 50 us | 37.9 us | ss_cold, -40 C | extracted core |
-| start-up block current after settling | 1 uA | 0.017 uA | ff_hot, 125 C | extracted core |
-| current without the start-up block | 1 uA | 0.75 uA | ff_hot | extracted core |
-| highest VREF, ramps of 10 us to 10 ms and brown-outs | 1.3 V | 1.201 V | tt | extracted core |
-| restart after a 2 us EN-low pulse | 50 us | 26.1 us | ss_cold | extracted core |
-| trim step, smallest and largest | 1.5 to 4.5 mV | 3.46, 3.51 mV | ss_cold, tt | extracted core |
-| trim span below and above code 16 | 48, 45 mV min | 55.8, 52.1 mV | ss_cold | extracted core |
-| VREF movement while the test mux switches | 100 uV | 3 uV | tt | extracted core |
-| test buffer error (VBE, TOPA, TOPB) | +-5 mV | 0.46, 0.75, 0.54 mV | ff_hot | schematic |
-| power-sequence errors on the macro | 0 | 0 | every corner | extracted core, RTL |
-| serial trim, VREF step a code through the port | 1.5 to 4.5 mV | 3.49 mV | tt | extracted core, RTL |
-| model against transistors, trimmed VREF | 2 mV | 0.31 mV | ff_hot, 125 C | model, extracted core |
+| VREF error at 27 C after trim | +-3 mV | -1.43 mV | ss_cold | extracted |
+| untrimmed error, code 16, 27 C | +-45 mV | -1.43 mV | ss_cold | extracted |
+| untrimmed error, sigma of 50 mismatch samples | 11.25 mV | 2.48 mV | tt | extracted |
+| tempco after trim, -40 to 125 C (box) | 50 ppm/C | 7.69 ppm/C | ss_cold | extracted |
+| tempco after trim, 10 mismatch samples, the kit's pnp draw | 50 ppm/C | 13.7 ppm/C | tt | extracted |
+| output noise, 10 Hz to 10 kHz | 25 uVrms | 16.00 uVrms | ss_cold | extracted |
+| PSRR at 1 kHz | 55 dB min | 61.7 dB | ss_cold | extracted |
+| loop phase margin at G, 100 pF on VREF | 55 deg min | 63.5 deg | ff_hot | extracted |
+| loop gain margin at G | 10 dB min | 12.3 dB | ff_hot | extracted |
+| loop overshoot, 1 mV step on INP | 13 % | 6.9 % | ff_hot | extracted |
+| test buffer phase margin, 1 kOhm + 100 pF | 45 deg min | 60.0 deg | ff_hot | extracted |
+| test buffer gain margin | 10 dB min | 48.2 dB | ff_hot | extracted |
+| supply current, test mode off | 120 uA (tt) | 115.9 uA | tt | extracted |
+| supply current at every corner | 250 uA | 229.3 uA | ff_hot | extracted |
+| start-up from a 10 us ramp, VREF within 1% | 50 us | 39.4 us | ss_cold, 125 C | extracted |
+| start-up block current after settling | 1 uA | 0.017 uA | ff_hot, 125 C | extracted |
+| current without the start-up block | 1 uA | 0.76 uA | ff_hot | extracted |
+| highest VREF, ramps of 10 us to 10 ms and brown-outs | 1.3 V | 1.206 V | ff_hot | extracted |
+| restart after a 2 us EN-low pulse | 50 us | 29.2 us | ss_cold | extracted |
+| trim step, smallest and largest | 1.5 to 4.5 mV | 3.45, 3.52 mV | ss_cold, ff_hot | extracted |
+| trim span below and above code 16 | 48, 45 mV min | 55.8, 52.0 mV | ss_cold | extracted |
+| VREF movement while the test mux switches | 100 uV | 11 uV | ff_hot | extracted |
+| test buffer error (VBE, TOPA, TOPB), nominal | +-5 mV | 0.79, 0.23, 0.29 mV | ff_hot | schematic |
+| test buffer error over 10 mismatch samples (VBE, TOPA, TOPB) | +-5 mV | 1.83, 1.85, 2.68 mV | tt | schematic |
+| line transient, 0.5 V VDD step with 100 ns edges, peak | 20 mV | 18.6 mV | ss_cold | extracted |
+| line transient, back within 1 mV | 50 us | 26.7 us | ss_cold | extracted |
+| DC output resistance (100 nA load step) | 60 kOhm | 45.1 kOhm | ss_cold | extracted |
+| load step, within 1 % of the shift | 50 us | 20.8 us | ss_cold | extracted |
+| error amplifier offset, sigma of 30 mismatch samples | 0.9 mV | 0.48 mV | tt | extracted amplifier |
+| power-sequence errors on the macro | 0 | 0 | every corner | extracted, RTL |
+| serial trim, VREF step a code through the port | 1.5 to 4.5 mV | 3.49 mV | tt | extracted, RTL |
+| model against transistors, trimmed VREF | 2 mV | 0.30 mV | ff_hot | model, extracted |
 | test-port bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | RTL |
 | test-port routing violations | 0 | 0 | one run | routed |
 | test-port slack, setup and hold, slow corner | 0 ns min | 30.03, 0.59 ns | ss, -40 C, 1.60 V | routed |
 | test-port slack, setup and hold, fast corner | 0 ns min | 30.04, 0.18 ns | ff, -40 C, 1.95 V | routed |
 
-Two stretch figures are missed and one row of the project is open. The noise is
-15.99 uVrms at ss_cold against the stretch 15, and the trimmed tempco over mismatch is
-section 5's. The start-up pull lets go at 1.05 of the final ISU current at ss_cold
-against the plan's 0.5, after the current has peaked (section 8). All three stand in
-signoff/pending.
+The loop is measured at G, the one node that every path of the loop passes, by a
+voltage and a current injection combined by Middlebrook's formula. Its crossover is
+85, 69 and 98 kHz (tt, ss_cold, ff_hot). The line and load figures are the
+datasheet's own maxima. The curves of section 9 show them at the three corners.
+
+Three stretch figures are missed and two rows of the project are open, both out of
+reach with their recorded attempts. The noise is 16.00 uVrms at ss_cold against the
+stretch 15. The trimmed tempco over mismatch with the reference card's XTI spread is
+section 5's. The start-up pull lets go at 0.93 of the final ISU current at ss_cold
+against the plan's 0.5, after the current has peaked (section 8). The open rows stand
+in signoff/pending.
 
 ## 5. VREF error before and after trim
 
@@ -182,9 +198,9 @@ the emitter below.
 
 ## 8. Application notes
 
-- **DC load.** VREF's DC output resistance is R2 + VT / (3 I), 33.0 kOhm at tt by the
-  model (R2 31.4 kOhm, QC 1.7 kOhm), so 1 uA of DC load moves VREF by about 33 mV. With
-  the 100 pF load this is a pole near 48 kHz.
+- **DC load.** VREF's DC output resistance is R2 + VT / (3 I), 33.1 kOhm at tt (22.5
+  at ff_hot, 45.1 at ss_cold, from a 100 nA load step), so 1 uA of DC load moves VREF
+  by about 33 mV. With the 100 pF load this is a pole near 48 kHz.
 - **Resistor temperature coefficient.** The kit's res_xhigh_po has tc1 = -2.47e-3/K in
   its model card, and ngspice drops it from the kit's behavioural body. Every bench of
   the whole reference therefore gives the resistor a linear body with the kit's value,
@@ -197,8 +213,15 @@ the emitter below.
   is held in reset and its overrides are forced off.
 - **Start-up release.** While the start-up pull holds G down on the supply ramp, the core
   current rises from 20% to 110% of its final value in 0.5 us, faster than the
-  detector's 0.8 us lag, so the pull lets go after the peak (1.05 of the final current
-  at ss_cold, 0.46 at ff_hot). VREF does not overshoot (1.198 V at worst).
+  detector's 0.8 us lag, so the pull lets go after the peak (0.93 of the final current
+  at ss_cold, 0.43 at ff_hot). VREF does not overshoot (1.212 V at worst).
+- **Supply steps.** A 0.5 V step of VDD with 100 ns edges moves VREF by 18.6 mV at
+  worst (ss_cold), and VREF is back within 1 mV in 26.7 us; the settled shift is under
+  0.25 mV. A chip that steps VDD faster than this should filter VREF's load side.
+- **Test buffer.** Its three input pairs are the kit's 5 V native NMOS
+  (nfet_05v0_nvt), the one device outside the g5v0d10v5 family in the macro: at the
+  gate area that holds the buffer error within 5 mV over mismatch, a g5v0d10v5 pair
+  moves over 20 fC into the core node at each selection (Design failures, item 57).
 
 ## 9. Curves
 
@@ -215,18 +238,48 @@ run named in section 1.
 
 ![VREF at start-up from a 10 us ramp, -40 and 125 C](plots/startup.png)
 
+![VREF after VDD steps both ways and a 100 nA load step](plots/line_load.png)
+
 ![Model minus transistors, trimmed VREF against temperature](plots/model_agreement.png)
 
 ## 10. Layout
 
-The core is drawn by layout/core.py in Magic. Its pnp_05v5_W3p40L3p40 units sit in a
-common-centroid array on a 15 by 9 grid, 76 of them working (stack A's two units a
-level among their level's sixteen stack B units, QC's four in the middle row) and
-dummies in the other places, the outer ring among them. The mirror array's mains are
-interdigitated with end dummies and their cascodes beside them, inside guard rings,
-with every port labelled on metal. It measures 379.7 by 144.5 um (0.055 mm2).
-signoff/core.toml signs it off alone with DRC clean, LVS matched and the core row
-(core_dvbe) met on the extraction at every corner. The picture is made by
-layout/png.py (`make layout-png`).
+Three blocks are drawn in Magic from the kit's devices, each by its own script, and
+signed off alone with DRC clean, LVS matched, one row on its extraction at every
+corner and one planted layout fault caught. Every bench of the whole reference
+simulates their C-only extractions. Their sizes are given below.
+
+| Block | Script | Size | Signed off by, own row |
+|---|---|---|---|
+| bowref_core | layout/core.py | 379.7 x 144.5 um (0.055 mm2) | signoff/core.toml, core_dvbe |
+| bowref_amp | layout/amp.py | 686.6 x 215.3 um (0.148 mm2) | signoff/amp.toml, amp_dc_gain |
+| bowref_trim | layout/trim.py | 259.5 x 182.7 um (0.047 mm2) | signoff/trim.toml, ladder_step_min |
+
+The core's pnp_05v5_W3p40L3p40 units sit in a common-centroid array on a 15 by 9
+grid, 76 of them working (stack A's two units a level among their level's sixteen
+stack B units, QC's four in the middle row) and dummies in the other places, the outer
+ring among them. The mirror array's mains are interdigitated with end dummies and
+their cascodes beside them, inside guard rings.
+
+The error amplifier's input pair is a common-centroid cross-quad of eight 20/8
+fingers a device over two rows, with dummies at both ends, and its loads are
+interdigitated ABBA. Cc is one array of 80 MIM units of 30 x 30 um (145 pF) with RZ
+and the Widlar resistor beside it, and CG's twelve units (22 pF from G to VDD) sit in
+a row above it. The second stage and bias are apart from the pair, and the two
+headroom clamps sit in their own deep n-wells, each p-well on its source. The
+extraction adds 6.5 pF from G to cz over the MIM array, since Magic's rules count the
+metal4 over metal3 under each top plate (Design failures, item 50); the loop rows are
+judged with it.
+
+The trim is one array of 5.73 um res_xhigh_po units in three rows: RLO and R2
+interleaved with end dummies, so that R2 / Rtap tracks, and the ladder in two rows,
+each with its leaf PMOS beside its taps. The tap tree's branches sit in a row above.
+Its segments are 0.95 to 1.48 um long, 390 to 530 Ohm, of which 53 Ohm are the two
+heads. Every device has its own guard ring, and every port of each block is labelled on
+metal. The pictures are made by layout/png.py (`make layout-png`).
 
 ![bowref_core layout](bowref_core_layout.png)
+
+![bowref_amp layout](bowref_amp_layout.png)
+
+![bowref_trim layout](bowref_trim_layout.png)
