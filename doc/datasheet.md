@@ -126,26 +126,36 @@ in signoff/pending.
 
 Untrimmed, VREF is within 1.5 mV of 1.200 V at every corner (-1.26 mV at tt, -1.43 at
 ss_cold, -0.88 at ff_hot), and 50 fixed-seed mismatch samples at tt give a sigma of
-1.85 mV, so the corner shift plus four sigma stays inside +-9 mV of the +-45 mV that
-the trim span covers. After the trim at 27 C the error is the remainder of one step,
--1.43 mV at worst.
+2.48 mV, so the corner shift plus four sigma stays inside -11.3 to +9.0 mV of the
++-45 mV that the trim span covers. After the trim at 27 C the error is the
+remainder of one step, -1.43 mV at worst.
 
 The model's Monte Carlo (doc/model_yield.md, 10,000 draws a corner, `make
 model-yield`) gives the population below. It draws the block benches' mismatch
-sigmas and each junction's XTI with the spread that the kit's reference card
-documents, 0.3 a unit.
+sigmas and each junction's XTI in two ways: as the kit's combined card draws it, the
+card that every simulation here runs (XTI = 5 (1 + mm_is), tied to the junction's IS
+draw, 0.011 a unit), and with the spread that the kit's older reference card
+documents in a commented block, 0.3 a unit.
 
-| Corner | Untrimmed mean, sigma | Within +-45 mV | Trimmed within +-3 mV | Tempco mean, sigma | Tempco at most 50 ppm/C |
-|---|---|---|---|---|---|
-| tt | -1.22, 2.29 mV | 100 % | 100 % | 43.7, 31.7 ppm/C | 64.6 % |
-| ss_cold | -1.38, 2.29 mV | 100 % | 100 % | 43.8, 31.6 ppm/C | 64.6 % |
-| ff_hot | -0.73, 2.30 mV | 100 % | 100 % | 43.8, 31.6 ppm/C | 64.7 % |
+| Corner | XTI draw | Untrimmed mean, sigma | Trimmed within +-3 mV | Tempco mean, sigma | Tempco worst | Tempco at most 50 ppm/C |
+|---|---|---|---|---|---|---|
+| tt | combined card | -1.22, 2.54 mV | 100 % | 7.7, 1.4 ppm/C | 16.1 ppm/C | 100 % |
+| ss_cold | combined card | -1.38, 2.54 mV | 100 % | 8.1, 1.5 ppm/C | 16.2 ppm/C | 100 % |
+| ff_hot | combined card | -0.73, 2.54 mV | 100 % | 8.8, 1.9 ppm/C | 18.6 ppm/C | 100 % |
+| tt | reference card | -1.22, 2.54 mV | 100 % | 43.7, 31.8 ppm/C | 208.6 ppm/C | 64.4 % |
+| ss_cold | reference card | -1.38, 2.54 mV | 100 % | 43.8, 31.7 ppm/C | 209.6 ppm/C | 64.5 % |
+| ff_hot | reference card | -0.73, 2.55 mV | 100 % | 43.8, 31.5 ppm/C | 209.8 ppm/C | 64.4 % |
 
-The tempco row is met at every corner on the nominal circuit (7.6 ppm/C at worst) but
-not over mismatch. The XTI of stack A's eight junctions alone gives 28.9 ppm/C of the
-31.7 sigma, and no trim at one temperature removes a slope. The 10 mismatch samples of
-the sign-off run agree with the model (sigma 31.8 ppm/C, 4 of 10 over 50 ppm/C, worst
-97.9). This row stays open in signoff/pending.
+The two draws differ in the XTI sigma alone, about 28 times apart. XTI tilts a
+junction's VEB and leaves its 27 C value, so no trim at one temperature removes it.
+With the combined card every draw meets the tempco row, and the 10 mismatch samples of
+the sign-off run agree (13.7 ppm/C at worst, sigma 2.3; row tempco_mismatch_kit). With
+the reference card's spread the XTI of stack A's eight junctions alone gives 28.9 ppm/C
+of the 31.8 sigma, and the same 10 samples give 4 over 50 ppm/C, worst 102.9, sigma
+34.6 (row tempco_mismatch). That spread would also rule out the published substrate-pnp
+temperature sensors trimmed at one point to about 0.1 C, so it is kept as a
+sensitivity: the row is printed as unmet and recorded as out of reach in
+signoff/pending.
 
 ## 6. Trim and tester procedure
 
@@ -155,20 +165,20 @@ reads VREF on its own pin at the test temperature and sets
 
     code = 16 + round((1.200 V - V27) / 3.49 mV)
 
-where V27 is the reading taken to 27 C along the nominal slope (-6.8 uV/C at tt). The
+where V27 is the reading taken to 27 C along the nominal slope (-7.0 uV/C at tt). The
 code goes to the TRIM pins, or to TT with OVR = 1 through the test port. The error
 budget below is doc/model_yield.md's, with a tester accuracy of 0.2 mV sigma and a
 test temperature of 27 +- 3 C taken as assumptions.
 
 | Term | Error, worst case |
 |---|---|
-| half a step | 1.74 mV |
+| half a step | 1.75 mV |
 | tester accuracy, 3 sigma | 0.60 mV |
 | test temperature, nominal slope | 0.02 mV |
 | test temperature, mismatch slope, 3 sigma | 0.54 mV |
 | sum | 2.91 mV (limit 3 mV) |
 
-Over 2,000 model draws with those errors, the worst trimmed error is 2.17 mV.
+Over 2,000 model draws with those errors, the worst trimmed error is 2.30 mV.
 
 ## 7. Model
 
@@ -184,7 +194,7 @@ from -40 to 125 C.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest model minus transistors (limit 2 mV) | 0.05 mV | 0.21 mV | 0.31 mV |
+| largest model minus transistors (limit 2 mV) | 0.06 mV | 0.21 mV | 0.30 mV |
 | stack ratio (design 24) | 24.07 | 24.03 | 24.11 |
 | trim code, model and transistors | 16, 16 | 16, 16 | 16, 16 |
 | noise, model | 15.1 uVrms | 16.0 uVrms | 13.9 uVrms |
