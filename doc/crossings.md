@@ -65,9 +65,9 @@ above). It is listed, not mended here.
 logic5_function reads one error at ss_hot_lv (slow, 125 C, VDD 4.5 V, VDDL 1.62 V), in
 its case C (C7..C5 high from power-up): S2, BEN and the trim outputs cross VDD/2 at
 14.6095 us, 1.1 ns before READYD itself does (14.6106 us), so one 10 ns sample counts
-them on while READYD reads low. The outputs follow READYD's own slow edge through gates
-whose threshold lies below VDD/2 at slow and hot; no output rises before that edge
-begins (READYD 8.9 us after READY). It was found by this run after the RSTN_L repair of
+them on while READYD reads low. The outputs follow READYD's own edge (8.9 us after
+READY) through gates whose threshold lies below VDD/2 at slow and hot; how far READYD
+had risen when they crossed was not measured. It was found by this run after the RSTN_L repair of
 the 5 V logic (Design failures, item 41) and is listed here, not mended: a fix is a
 sharper READYD edge inside bowref_logic5.
 
