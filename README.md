@@ -31,7 +31,8 @@ self-checking Icarus bench and a reset test, and goes through the stock OpenROAD
 (flow/); the macro's netlist spice/bowref.spice runs it inside ngspice through d_cosim
 for the power-sequence and serial-trim benches. The model (model/bowref_model.py)
 takes its parameters from block benches at each corner, agrees with the transistors
-within 0.31 mV of trimmed VREF from -40 to 125 C, and carries the 10,000-draw Monte
+within 0.30 mV of trimmed VREF from -40 to 125 C (signoff run signoff/bowref.toml on
+commit dba617b), and carries the 10,000-draw Monte
 Carlo, the trim search and the tester procedure (doc/model_yield.md). The datasheet is
 doc/datasheet.md.
 
@@ -42,7 +43,11 @@ operating points and transients of the whole reference (Design failures, items 6
 7). The tempco row is therefore the silicon view; the own bench tempco_notc prints
 the same trim with the tc zeroed. In the same benches every pnp draws its XTI with
 the sigma that the kit's reference card documents (benches/pnp_mismatch.inc), on top
-of the BF and IS draws of the kit's own card (Design failures, item 23).
+of the BF and IS draws of the kit's own card (Design failures, item 23); the bench
+tempco_kit (`linres_run.py --kitpnp`) runs the kit's combined card alone, whose XTI
+follows the IS draw, and its row tempco_mismatch_kit is the one that the product is
+judged by. The error amplifier's loop is measured at G by double injection
+(benches/loop.sp).
 
 ## Block diagram
 
@@ -59,7 +64,7 @@ of the BF and IS draws of the kit's own card (Design failures, item 23).
             delay, OVR/SEL forced off until READYD = READY + delay, tap-tree drivers, RSTN_L
             from READYD)
        TCK TDI TLAT ─ bowref_tport (VDDL) ─ C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘
-       bowref_tbuf: input pairs tied for good to VBE, TOPA, TOPB; selection by
+       bowref_tbuf: native input pairs tied for good to VBE, TOPA, TOPB; selection by
             switches in the tails' sources, shared load and second stage ─ TOUT
             (1 kOhm + 100 pF, sensed at TSENSE); off: all branches cut, TOUT pulled down
 
