@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from magic_batch import magic, merge, snap
+from magic_batch import fresh, magic, merge, read_mag, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "amp")
@@ -129,21 +129,9 @@ def generate(devices, resistors, caps, unit):
     return pins
 
 
-def read_mag(name, raw=False):
-    shapes, box, layer = {}, None, None
-    with open(os.path.join(OUT, name + ".mag")) as fh:
-        for line in fh:
-            if line.startswith("<<"):
-                layer = line.strip("<> \n")
-            elif line.startswith("rect"):
-                shapes.setdefault(layer, []).append([int(v) / 200 for v in line.split()[1:5]])
-            elif line.startswith("string FIXED_BBOX"):
-                box = [int(v) / 200 for v in line.split()[2:6]]
-    return (shapes if raw else {k: merge(v) for k, v in shapes.items()}), box
-
 
 def mos_pins(name, d):
-    shapes, box = read_mag(name)
+    shapes, box = read_mag(OUT, name)
     m1 = shapes.get("metal1", [])
     tall = sorted((s for s in m1 if s[3] - s[1] > s[2] - s[0]), key=lambda s: s[0])
     wide = sorted((s for s in m1 if s[3] - s[1] <= s[2] - s[0]), key=lambda s: s[0])
@@ -155,7 +143,7 @@ def mos_pins(name, d):
 
 def res_pins(name):
     # ring sides (left, right) and the two end pads, bottom then top
-    shapes, box = read_mag(name)
+    shapes, box = read_mag(OUT, name)
     m1 = sorted(shapes.get("metal1", []), key=lambda s: (s[0], s[1]))
     if box is None or len(m1) != 4:
         sys.exit(f"amp.py: {name}: {len(m1)} metal1 shapes, expected 4")
@@ -165,7 +153,7 @@ def res_pins(name):
 def cap_pins(name):
     # bottom plates: the generator's m4 strips that reach the array's lower edge;
     # top plates: a stub up from the middle of each top-row unit
-    shapes, box = read_mag(name, raw=True)
+    shapes, box = read_mag(OUT, name, raw=True)
     m4, m3 = shapes["metal4"], shapes["metal3"]
     units = merge(shapes["mimcap"])
     y0 = min(s[1] for s in m4)
@@ -424,10 +412,7 @@ def route(lay):
 
 
 def main():
-    # Magic would load a top cell saved by an earlier run, so the folder starts empty
-    os.makedirs(OUT, exist_ok=True)
-    for f in os.listdir(OUT):
-        os.remove(os.path.join(OUT, f))
+    fresh(OUT)
     n_cc, n_cg, cw, cl, res = schematic()
     # Cc: CC_ROWS rows of nx units, or full rows and the rest in one short row; CG above
     # in rows of the same length

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-from magic_batch import magic, merge, snap
+from magic_batch import fresh, magic, read_mag, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "core")
@@ -136,16 +136,8 @@ def generate(devices):
 
 
 def read_pins(name, d):
-    rects, box, layer = [], None, None
-    with open(os.path.join(OUT, name + ".mag")) as fh:
-        for line in fh:
-            if line.startswith("<<"):
-                layer = line.strip("<> \n")
-            elif line.startswith("rect") and layer == "metal1":
-                rects.append([int(v) / 200 for v in line.split()[1:5]])
-            elif line.startswith("string FIXED_BBOX"):
-                box = [int(v) / 200 for v in line.split()[2:6]]
-    shapes = merge(rects)
+    layers, box = read_mag(OUT, name)
+    shapes = layers.get("metal1", [])
     tall = sorted((s for s in shapes if s[3] - s[1] > s[2] - s[0]), key=lambda s: s[0])
     wide = sorted((s for s in shapes if s[3] - s[1] <= s[2] - s[0]), key=lambda s: s[0])
     nf = len(d["stripes"]) - 1
@@ -347,10 +339,7 @@ def route(lay):
 
 
 def main():
-    # Magic would load a top cell saved by an earlier run, so the folder starts empty
-    os.makedirs(OUT, exist_ok=True)
-    for f in os.listdir(OUT):
-        os.remove(os.path.join(OUT, f))
+    fresh(OUT)
     devices = {cell_name(d): d for row in MIRROR_ROWS + BIAS_ROWS for d in row}
     lay = Layout(generate(devices))
     top = pnp_array(lay)

@@ -30,6 +30,27 @@ def magic(tcl, name, folder, timeout=600):
         sys.exit(f"{script}: magic failed on {name}; see {log}")
 
 
+def fresh(folder):
+    """An empty work folder: Magic would load a top cell saved there by an earlier run."""
+    os.makedirs(folder, exist_ok=True)
+    for f in os.listdir(folder):
+        os.remove(os.path.join(folder, f))
+
+
+def read_mag(folder, name, raw=False):
+    """Rectangles of a .mag by layer (merged unless raw) and its FIXED_BBOX, in um."""
+    shapes, box, layer = {}, None, None
+    with open(os.path.join(folder, name + ".mag")) as fh:
+        for line in fh:
+            if line.startswith("<<"):
+                layer = line.strip("<> \n")
+            elif line.startswith("rect"):
+                shapes.setdefault(layer, []).append([int(v) / 200 for v in line.split()[1:5]])
+            elif line.startswith("string FIXED_BBOX"):
+                box = [int(v) / 200 for v in line.split()[2:6]]
+    return (shapes if raw else {k: merge(v) for k, v in shapes.items()}), box
+
+
 def merge(rects):
     """Touching or overlapping rectangles joined into their bounding boxes."""
     shapes = []

@@ -7,7 +7,7 @@ import os
 import re
 import sys
 
-from magic_batch import magic, merge, snap
+from magic_batch import fresh, magic, read_mag, snap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "trim")
@@ -126,16 +126,8 @@ def generate(devices):
 
 
 def read_pins(name, d):
-    rects, box, layer = [], None, None
-    with open(os.path.join(OUT, name + ".mag")) as fh:
-        for line in fh:
-            if line.startswith("<<"):
-                layer = line.strip("<> \n")
-            elif line.startswith("rect") and layer == "metal1":
-                rects.append([int(v) / 200 for v in line.split()[1:5]])
-            elif line.startswith("string FIXED_BBOX"):
-                box = [int(v) / 200 for v in line.split()[2:6]]
-    shapes = merge(rects)
+    layers, box = read_mag(OUT, name)
+    shapes = layers.get("metal1", [])
     tall = sorted((s for s in shapes if s[3] - s[1] > s[2] - s[0]), key=lambda s: s[0])
     wide = sorted((s for s in shapes if s[3] - s[1] <= s[2] - s[0]), key=lambda s: (s[1], s[0]))
     # a resistor: ring sides and two end pads; a pfet: ring sides, stripes and gate bars
@@ -298,10 +290,7 @@ def route(lay):
 
 
 def main():
-    # Magic would load a top cell saved by an earlier run, so the folder starts empty
-    os.makedirs(OUT, exist_ok=True)
-    for f in os.listdir(OUT):
-        os.remove(os.path.join(OUT, f))
+    fresh(OUT)
     rows = rows_of(netlist_resistors())
     devices = {cell_name(d): d for row in rows for d in row}
     lay = Layout(generate(devices))
