@@ -64,7 +64,7 @@ LOAD_ROWS = [
 # loads and away from the pair
 BIAS_ROWS = [
     # XM5 and XMN2 stay single fingers, as the schematic says
-    [mos("nfet", 10, 4, "VSS IBN", "IBN"),
+    [mos("nfet", 5, 4, "VSS IBN", "IBN"),
      mos("nfet", 5, 4, "VSS tail", "IBN"),
      mos("nfet", 40, 2, "sw G", "IBN"),
      mos("nfet", 2, 0.5, "VSS IBN", "VSS"),

@@ -76,8 +76,8 @@ MIRROR_ROWS = [
      cascodes(10, 4, "a2", "mA2_1 mA2_2 mA2_3", 2), cascodes(10, 4, "b2", "mB2_1", 2)],
     [mains(10, 8, "mA3_1 mA3_2 mA3_3 mB3_1 mB3_1 mA3_3 mA3_2 mA3_1"),
      cascodes(10, 4, "a3", "mA3_1 mA3_2 mA3_3", 2), cascodes(10, 4, "b3", "mB3_1", 2)],
-    [mains(10, 8, "mA4_1 mA4_2 mA4_3 mIBN_1 mIBN_1 mA4_3 mA4_2 mA4_1"),
-     cascodes(10, 4, "TOPA", "mA4_1 mA4_2 mA4_3", 2), cascodes(10, 4, "IBN", "mIBN_1", 2)],
+    [mains(10, 8, "mA4_1 mA4_2 mA4_3 mIBN_1 VDD mA4_3 mA4_2 mA4_1"),
+     cascodes(10, 4, "TOPA", "mA4_1 mA4_2 mA4_3", 2), cascodes(10, 4, "IBN", "mIBN_1", 1)],
     # B4 and MOUT: half of each device in either row, the rows point-symmetric
     [mains(20, 16, "mOUT_1 mOUT_2 mB4_1 mOUT_3"),
      cascodes(20, 4, "VREF", "mOUT_1 mOUT_2 mOUT_3", 1)],
@@ -88,12 +88,12 @@ MIRROR_ROWS = [
 #---- cascode bias, start-up copy and enable, above the pnp array --------------
 
 BIAS_ROWS = [
-    [mos("nfet", 10,   8,   "VSS ngb",     "ngb"),
-     mos("nfet", 10,   8,   "VSS GC",      "ngb"),
+    [mos("nfet", 2.5,  8,   "VSS ngb",     "ngb"),
+     mos("nfet", 2.5,  8,   "VSS GC",      "ngb"),
      mos("nfet", 1,    1,   "VSS ENI",     "EN_B"),
      mos("nfet", 2,    1,   "VSS VREF",    "EN_B")],
-    [mos("pfet", 10,   8,   "VDD ngb VDD", "G"),
-     mos("pfet", 2,    8,   "VDD GC",      "GC"),
+    [mos("pfet", 5,    8,   "VDD ngb",     "G"),
+     mos("pfet", 1,    16,  "VDD GC",      "GC"),
      mos("pfet", 1.25, 8,   "VDD mSU",     "G"),
      mos("pfet", 1.25, 4,   "mSU ISU",     "GC"),
      mos("pfet", 1,    1,   "VDD ENI",     "EN_B"),

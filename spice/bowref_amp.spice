@@ -38,7 +38,7 @@ XMDL1 nd    VDD   nd    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 a
 XMDL2 nd    VDD   nd    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=20 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 *---- bias ---------------------------------------------------------------------
-XM5   IBN   IBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA from core
+XM5   IBN   IBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I/2 from core
 XM6   tail  IBN   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA tail
 XMBL  IBN   VSS   VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leakage bleeder
 XMEN  IBN   EN_B  VSS   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,7 +52,7 @@ XMP2  G     x     VDD   VDD  sky130_fd_pr__pfet_g5v0d10v5 w=14.4 l=3 ad=4.18 as=
 * XM5 and XMN2 are drawn as single fingers: the kit's models are binned by finger
 * width, and in fingers of 5 and 10 um they raised the current 2.6 % and the
 * crossover 4 % (amp_ol, tt).
-XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8x XM5 W/L
+XMN2  G     IBN   sw    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 16x XM5 W/L at half its current
 XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2.9 uA at tt
 
 *---- Miller compensation ------------------------------------------------------

@@ -49,19 +49,19 @@ XMOUT_3  mOUT_3 G    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=80   l=16   ad=2
 XCOUT_3  VREF   GC   mOUT_3 VDD  sky130_fd_pr__pfet_g5v0d10v5 w=40   l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
 
 *---- amplifier bias and start-up sense copies ---------------------------------
-XMIBN_1  mIBN_1 G    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=40   l=8    ad=11.6   as=11.6   pd=80.58  ps=80.58
-XCIBN_1  IBN    GC   mIBN_1 VDD  sky130_fd_pr__pfet_g5v0d10v5 w=40   l=4    ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMIBN_1  mIBN_1 G    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=8    ad=5.8    as=5.8    pd=40.58  ps=40.58 $ half unit, I/2
+XCIBN_1  IBN    GC   mIBN_1 VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=4    ad=5.8    as=5.8    pd=40.58  ps=40.58
 XMSU     mSU    G    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8    ad=0.3625 as=0.3625 pd=3.08   ps=3.08 $ I/32, W 40/32 at unit L
 XCSU     ISU    GC   mSU    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4    ad=0.3625 as=0.3625 pd=3.08   ps=3.08
 
 *---- cascode bias GC ----------------------------------------------------------
-* A half-unit copy of G pulls 2.5 uA out of the narrow diode XMGC. Its VSG exceeds
+* An eighth-unit copy of G pulls I/8 out of the long diode XMGC. Its VSG exceeds
 * that of the cascodes by about 0.35 V, the VSD left on every main device
 * (VDSAT 0.18 V at ss_cold).
-XMGB     ngb    G    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20   l=8    ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMND     ngb    ngb  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=8    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMNM     GC     ngb  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10   l=8    ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMGC     GC     GC   VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMGB     ngb    G    VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5    l=8    ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMND     ngb    ngb  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5  l=8    ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMNM     GC     ngb  VSS    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5  l=8    ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMGC     GC     GC   VDD    VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 *---- stack A: two pnp units a level at 3I -------------------------------------
 * Two units a level halve the density of stack A. This moves the zero-slope voltage
