@@ -354,3 +354,21 @@ development bench is named).
     and 11.9 % at ff_hot (tbuf_func), since the crossover rose to 134 to 248 kHz with
     the native pairs.
 
+
+## Current recovered, G faced to VDD, the buffer's pairs, READYD
+
+62. **Supply current left 4.1 uA under the 120 uA row at tt** (idd, tt: 115.9 uA),
+    too little for the biased buffer pairs and the later curvature and chopper
+    branches. Not a failure of a row, a shortage of margin. Fix: the amplifier's
+    bias copy IBN is half a unit (I/2) with XM5 halved, so the tail (XM6) and the
+    Widlar second stage (XMN2 now 16 times XM5's W/L at half its current) keep their
+    currents; the cascode bias runs at I/8 (XMGB 5/8, XMND and XMNM 2.5/8, the diode
+    XMGC 1/16, a sixteenth of the former W/L), so GC keeps its level. Supply 109.3 uA
+    at tt (6.6 uA recovered). What it cost (three corners, before and after, the
+    second figure from `signoff sim signoff/bowref.toml BENCH --corner
+    tt,ss_cold,ff_hot` on commit 90712c7): cascode_saturation 192.2 to 181.1 mV at
+    ss_cold; phase margin 63.5 to 63.2 deg at ff_hot; gain margin 12.28 to 12.39 dB
+    at worst; noise 16.0 to 15.9 uVrms at ss_cold; PSRR 61.7 dB unchanged; start-up
+    39.4 to 38.1 us at ss_cold and 125 C; zero state 0.756 to 0.758 uA at ff_hot;
+    line_transient_peak 18.55 to 18.58 mV. A longer XMGC (L 32 at W 2) has no model
+    bin in the kit's 5 V PMOS, so W 1 L 16 gives the same ratio.
