@@ -12,5 +12,5 @@ XAMP VDD VSS TA TOPA GA IBN EN_B bowref_amp
 XTRIM XB TOPB T VREF QCE VDD VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VSS bowref_trim
 XSU VDD VSS G GC ISU EN_B RUN bowref_startup
 * test buffer off
-XTBUF VDD VSS VBE TOPA TOPB TOUT TOUT VSS VSS VSS VDD VDD VDD VSS bowref_tbuf
+XTBUF VDD VSS VBE TOPA TOPB TOUT TOUT VSS VSS VSS VDD VDD VDD VSS G GC bowref_tbuf
 .ends bowref_acpath

@@ -19,7 +19,15 @@ BSB0 sb0 0 v=v(vdd)*(1-v(c0))
 BSB1 sb1 0 v=v(vdd)*(1-v(c1))
 BSB2 sb2 0 v=v(vdd)*(1-v(c2))
 BEN ben 0 v=v(vdd)*v(ce)
-XDUT vdd 0 vbe topa topb tout tout s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
+VIDD vdd vddt 0
+XDUT vddt 0 vbe topa topb tout tout s2 s1 s0 sb2 sb1 sb0 ben g gc bowref_tbuf
+* G and GC as the core makes them: a 40/8 mirror unit under its 40/4 cascode at the
+* core's current (5 uA at 27 C, PTAT), GC from a 2/8 diode at half that
+XMG  mg  g  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCG  g   gc mg  vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+BIG  g   0  i=5u*(temper+273.15)/300.15*v(vdd)/{vdd}
+XMGC gc  gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+BIGC gc  0  i=2.5u*(temper+273.15)/300.15*v(vdd)/{vdd}
 * tester load
 VSNS tout tl 0
 RT tl tc 1k
@@ -59,21 +67,21 @@ end
 let tbuf_settle_us = sm*1e6
 * supply and pull-down current
 let iin = -i(vsns)
-let itot = -i(vdd) + iin*(iin gt 0)
+let itot = -i(vidd) + iin*(iin gt 0)
 let tbuf_ipeak_ua = vecmax(itot)*1e6
 let pdw = iin * (time ge 790u)
 let tbuf_pd_ua = vecmax(pdw)*1e6
 * off current
-meas tran ioff1 avg i(vdd) from=30u to=40u
-meas tran ioff2 avg i(vdd) from=910u to=920u
+meas tran ioff1 avg i(vidd) from=30u to=40u
+meas tran ioff2 avg i(vidd) from=910u to=920u
 let io = abs(ioff1)
 if abs(ioff2) gt io
   let io = abs(ioff2)
 end
 let tbuf_ioff_ua = io*1e6
-meas tran ion_v avg i(vdd) from=160u to=170u
-meas tran ion_a avg i(vdd) from=410u to=420u
-meas tran ion_b avg i(vdd) from=660u to=670u
+meas tran ion_v avg i(vidd) from=160u to=170u
+meas tran ion_a avg i(vidd) from=410u to=420u
+meas tran ion_b avg i(vidd) from=660u to=670u
 * step overshoot
 meas tran mv max v(tout) from=170u to=280u
 meas tran ma max v(tout) from=420u to=530u
@@ -98,6 +106,8 @@ echo "tbuf_ipeak_ua = $&tbuf_ipeak_ua"
 echo "tbuf_ioff_ua = $&tbuf_ioff_ua"
 echo "tbuf_ovs_pct = $&tbuf_ovs_pct"
 echo "tbuf_pd_ua = $&tbuf_pd_ua"
+let ionu = -ion_a*1e6
+echo "on_topa_ua = $&ionu"
 let s1u = s1*1e6
 let s2u = s2*1e6
 let s3u = s3*1e6

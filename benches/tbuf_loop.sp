@@ -31,7 +31,7 @@ ESB2  sb2 0 vdd 0 {1 - on_topb}
 EBEN  ben 0 vdd 0 1
 
 *---- buffer, loop broken, tester load -----------------------------------------
-XTBUF vdd 0 vbe topa topb tout tsense s2 s1 s0 sb2 sb1 sb0 ben bowref_tbuf
+XTBUF vdd 0 vbe topa topb tout tsense s2 s1 s0 sb2 sb1 sb0 ben g gc bowref_tbuf
 VBRK  tsense tout dc 0 ac 1 $ break at the gates
 IINJ  0 tsense dc 0 ac 0
 RT    tout tl 1k

@@ -22,5 +22,5 @@ XLS1 VDD VDDL VSS C1 H1 HB1 bowref_ls
 XLS0 VDD VDDL VSS C0 H0 HB0 bowref_ls
 
 * test buffer
-XTBUF VDD VSS VBE TOPA TOPB TOUT TOUT S2 S1 S0 SB2 SB1 SB0 BEN bowref_tbuf
+XTBUF VDD VSS VBE TOPA TOPB TOUT TOUT S2 S1 S0 SB2 SB1 SB0 BEN G GC bowref_tbuf
 .ends bowref_ref

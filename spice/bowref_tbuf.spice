@@ -1,26 +1,127 @@
 *-------------------------------------------------------------------------------
 * bowref_tbuf.spice  two-stage unity-gain test buffer
 *-------------------------------------------------------------------------------
-* Each core node drives its own input pair, so no switch touches VBE, TOPA or TOPB.
-* The mux switches the pairs' tail sources. TSENSE is tied to TOUT in the parent and
-* is where a bench breaks the loop. SB2..SB0 are not used inside.
-.subckt bowref_tbuf VDD VSS VBE TOPA TOPB TOUT TSENSE S2 S1 S0 SB2 SB1 SB0 BEN
+* Each core node drives the gate of its own source follower, which runs at a fixed
+* current whenever the core does, so neither SEL nor BEN changes its gate charge.
+* The mux switches only the follower outputs. TSENSE is tied to TOUT in the parent
+* and is where a bench breaks the loop.
+.subckt bowref_tbuf VDD VSS VBE TOPA TOPB TOUT TSENSE S2 S1 S0 SB2 SB1 SB0 BEN G GC
 
 *---- enable inverter ----------------------------------------------------------
 * long, so crowbar stays under 10 uA at ff_hot
 XMIP  BENB BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMIN  BENB BEN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-*---- bias, 1 uA ---------------------------------------------------------------
-XMPB  PB   PB   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
-XRB   PB   RBN  VSS     sky130_fd_pr__res_xhigh_po   w=0.35 l=440 $ 2.9 MOhm
-XMSW  RBN  BEN  NB  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNB  NB   NB   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
-* off clamps
-XMCPB PB   BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMCNB NB   BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+*---- follower bias from the core, I/20 ----------------------------------------
+* a 2/8 copy of the core's 40/8 unit under its GC cascode; nothing on G or GC
+* switches, and the copy adds about 50 fF to G
+XMGB  ngc  G    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8   ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XCGB  NF   GC   ngc VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4   ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMNF1 NF   NF   NF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMNF2 NF2  NF   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+* PMOS reference for the VBE followers
+XMKP1 PF   NF   KP  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMKP2 KP   NF   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMPF1 PF   PF   PF2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMPF2 PF2  PF   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-*---- first-stage load, 0.5 uA a side ------------------------------------------
+*---- TOPA followers -----------------------------------------------------------
+* The input follower XF and the feedback follower XG are matched and interleaved,
+* so TOUT = TOPA when PA = NA. Each sink is two L 20 devices in series, which
+* leaves 0.15 mV of its mismatch at the output; series switches alike in both,
+* the input one always on.
+XFA1  VDD  TOPA   PA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGA1  VDD  TSENSE NA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGA2  VDD  TSENSE NA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XFA2  VDD  TOPA   PA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGA3  VDD  TSENSE NA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XFA3  VDD  TOPA   PA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XFA4  VDD  TOPA   PA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGA4  VDD  TSENSE NA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XKA1  PA   NF     KA1  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKA2  KA1  NF     KA3  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKA3  NA   NF     KA2  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKA4  KA2  NF     KA4  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XWA1  KA3  VDD    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XWA2  KA4  S1     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* PA holds against the mux's charge sharing
+XCHA  PA   VSS           sky130_fd_pr__cap_mim_m3_1   w=45 l=45
+
+*---- TOPB followers -----------------------------------------------------------
+XFB1  VDD  TOPB   PB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGB1  VDD  TSENSE NB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGB2  VDD  TSENSE NB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XFB2  VDD  TOPB   PB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGB3  VDD  TSENSE NB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XFB3  VDD  TOPB   PB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XFB4  VDD  TOPB   PB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XGB4  VDD  TSENSE NB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XKB1  PB   NF     KB1  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKB2  KB1  NF     KB3  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKB3  NB   NF     KB2  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKB4  KB2  NF     KB4  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XWB1  KB3  VDD    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XWB2  KB4  S2     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XCHB  PB   VSS           sky130_fd_pr__cap_mim_m3_1   w=45 l=45
+
+*---- VBE followers ------------------------------------------------------------
+* PMOS, each in its own n-well on its source, so VBE (0.45 V hot) lands near 1.3 V
+XFV1  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XGV1  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XGV2  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XFV2  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XGV3  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XFV3  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XFV4  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XGV4  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
+XKV1  PV   PF     KV1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKV2  KV1  PF     KV3  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKV3  NV   PF     KV2  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKV4  KV2  PF     KV4  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XWV1  KV3  VSS    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XWV2  KV4  SB0    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XWV3  KV4  BEN    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XCHV  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=45 l=45
+
+*---- mux ----------------------------------------------------------------------
+XTAPN PA   S1  INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTAPP PA   SB1 INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTANN NA   S1  INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTANP NA   SB1 INN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBPN PB   S2  INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBPP PB   SB2 INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBNN NB   S2  INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTBNP NB   SB2 INN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTVPN PV   S0  INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTVPP PV   SB0 INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTKN  PV   BENB INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTKP  PV   BEN  INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLN  NV   BENB INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLP  NV   BEN  INN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTVNN NV   S0  INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTVNP NV   SB0 INN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+*---- bias, 1 uA, on with BEN --------------------------------------------------
+XMPB  PBS  PBS  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
+XRB   PBS  RBN  VSS     sky130_fd_pr__res_xhigh_po   w=0.35 l=440 $ 2.9 MOhm
+XMSW  RBN  BEN  NBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNB  NBS  NBS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
+* off clamps
+XMCPB PBS  BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8   ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMCNB NBS  BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+*---- first stage --------------------------------------------------------------
+XP1a  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XN1a  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XN1b  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XP1b  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XP1c  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XN1c  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XN1d  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XP1d  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMTa  TS   NF   TSK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMTb  TSK  NF   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMT   TS   NBS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
 * L 20 puts the load in strong inversion, so its mismatch reaches the input at
 * about a fifth
 XMD   D    D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20  ad=1.16  as=1.16  pd=8.58 ps=8.58
@@ -28,45 +129,12 @@ XMO   O1   D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20  ad=1.16  as=1.
 * off clamp, long to limit its pull through Cc
 XMCO  O1   BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-*---- TOPA pair ----------------------------------------------------------------
-* Native devices: for the same gate area they move about a seventh of the
-* g5v0d10v5 nfet's gate charge when their tail switches, and match better.
-* 80 um2 a side holds the pair near 1 mV sigma.
-XNA1a O1   TOPA   TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNA1b O1   TOPA   TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNA2a D    TSENSE TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNA2b D    TSENSE TA  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNTA  TA   NB     TAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
-XSA   TAS  S1     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-
-*---- TOPB pair ----------------------------------------------------------------
-XNB1a O1   TOPB   TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNB1b O1   TOPB   TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNB2a D    TSENSE TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNB2b D    TSENSE TB  VSS sky130_fd_pr__nfet_05v0_nvt  w=10  l=4   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XNTB  TB   NB     TBS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
-XSB   TBS  S2     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-
-*---- VBE pair -----------------------------------------------------------------
-* native, so at VBE its tail still leaves the sink headroom; narrower and longer
-* than the TOPA pair because its source follows TSENSE up to TOPA while it is off,
-* and the overlap capacitance carries that swing into VBE
-XNV1a O1   VBE    TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
-XNV1b O1   VBE    TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
-XNV2a D    TSENSE TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
-XNV2b D    TSENSE TV  VSS sky130_fd_pr__nfet_05v0_nvt  w=5   l=8   ad=1.45  as=1.45  pd=10.58 ps=10.58
-XNTV  TV   NB     TVS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
-XSV   TVS  S0     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-
 *---- second stage -------------------------------------------------------------
 XSP   PS   BENB   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16  l=0.5 ad=4.64  as=4.64  pd=32.58 ps=32.58
-* O1 sits 0.2 to 0.35 V above D, which the first stage's gain leaves as under
-* 1 mV at the input
 XPO   TOUT O1     PS  VDD sky130_fd_pr__pfet_g5v0d10v5 w=32  l=2   ad=9.28  as=9.28  pd=64.58 ps=64.58
-XNO   TOUT NB     VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16  l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
+XNO   TOUT NBS    VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16  l=4   ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 *---- compensation -------------------------------------------------------------
-* Cc sets the peak slewing current of XPO; four kit units
 XCCa  O1   CZ            sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
 XCCb  O1   CZ            sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
 XCCc  O1   CZ            sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
