@@ -80,8 +80,7 @@ XKV3  NV   PF     KV2  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as
 XKV4  KV2  PF     KV4  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 XWV1  KV3  VSS    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XWV2  KV4  SB0    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XWV3  KV4  BEN    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XCHV  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=45 l=45
+XCHV  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=55 l=55
 
 *---- mux ----------------------------------------------------------------------
 XTAPN PA   S1  INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -96,8 +95,7 @@ XTVPN PV   S0  INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.1
 XTVPP PV   SB0 INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTKN  PV   BENB INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTKP  PV   BEN  INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTLN  NV   BENB INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTLP  NV   BEN  INN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTLN  INN  BENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTVNN NV   S0  INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTVNP NV   SB0 INN VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
