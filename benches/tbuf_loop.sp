@@ -8,6 +8,7 @@ bowref tbuf_loop: test buffer loop gain at its feedback sense, double injection
 * of Tv alone are printed beside it.
 
 .param sel = 0
+.param ben = 1
 .param on_vbe  = {sel == 0 ? 1 : 0}
 .param on_topa = {sel == 1 ? 1 : 0}
 .param on_topb = {sel == 2 ? 1 : 0}
@@ -28,10 +29,11 @@ ES2   s2  0 vdd 0 {on_topb}
 ESB0  sb0 0 vdd 0 {1 - on_vbe}
 ESB1  sb1 0 vdd 0 {1 - on_topa}
 ESB2  sb2 0 vdd 0 {1 - on_topb}
-EBEN  ben 0 vdd 0 1
+EBEN  ben 0 vdd 0 {ben}
 
 *---- buffer, loop broken, tester load -----------------------------------------
-XTBUF vdd 0 vbe topa topb tout tsense s2 s1 s0 sb2 sb1 sb0 ben g gc bowref_tbuf
+VTB   vdd vdd_tb 0
+XTBUF vdd_tb 0 vbe topa topb tout tsense s2 s1 s0 sb2 sb1 sb0 ben g gc bowref_tbuf
 VBRK  tsense tout dc 0 ac 1 $ break at the gates
 IINJ  0 tsense dc 0 ac 0
 RT    tout tl 1k
@@ -43,6 +45,21 @@ CT    tl 0 100p
 .nodeset v(g)={vdd-1.3}
 
 .control
+* buffer off (SEL = 00): its followers still run from G
+alterparam sel = 3
+alterparam ben = 0
+reset
+op
+let vr = v(vref)
+let tbuf_ioff_ua = i(vtb)*1e6
+if abs(vr - 1.2) gt 0.1
+  echo "error: the reference is not running with the buffer off"
+else
+  echo "tbuf_ioff_ua = $&tbuf_ioff_ua"
+end
+destroy all
+alterparam ben = 1
+
 let k = 0
 foreach name vbe topa topb
   alterparam sel = $&k

@@ -3,8 +3,9 @@
 *-------------------------------------------------------------------------------
 * Each core node drives the gate of its own source follower, which runs at a fixed
 * current whenever the core does, so neither SEL nor BEN changes its gate charge.
-* The mux switches only the follower outputs. TSENSE is tied to TOUT in the parent
-* and is where a bench breaks the loop.
+* TSENSE drives a matched follower for each selection; the mux switches only the
+* follower outputs into the shared pair. TSENSE is tied to TOUT in the parent and
+* is where a bench breaks the loop.
 .subckt bowref_tbuf VDD VSS VBE TOPA TOPB TOUT TSENSE S2 S1 S0 SB2 SB1 SB0 BEN G GC
 
 *---- enable inverter ----------------------------------------------------------
@@ -12,11 +13,12 @@
 XMIP  BENB BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMIN  BENB BEN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-*---- follower bias from the core, I/20 ----------------------------------------
-* a 2/8 copy of the core's 40/8 unit under its GC cascode; nothing on G or GC
-* switches, and the copy adds about 50 fF to G
-XMGB  ngc  G    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=8   ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XCGB  NF   GC   ngc VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4   ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+*---- follower bias from the core, I/50 ----------------------------------------
+* A 1/10 copy of the core's 40/8 unit under its GC cascode, so the followers run
+* whenever the core does and draw nothing while it is off. Nothing on G or GC
+* switches, and the copy adds about 30 fF to G.
+XMGB  ngc  G    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=10  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XCGB  NF   GC   ngc VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=4   ad=0.29  as=0.29  pd=2.58 ps=2.58
 XMNF1 NF   NF   NF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMNF2 NF2  NF   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 * PMOS reference for the VBE followers
@@ -27,9 +29,10 @@ XMPF2 PF2  PF   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.
 
 *---- TOPA followers -----------------------------------------------------------
 * The input follower XF and the feedback follower XG are matched and interleaved,
-* so TOUT = TOPA when PA = NA. Each sink is two L 20 devices in series, which
-* leaves 0.15 mV of its mismatch at the output; series switches alike in both,
-* the input one always on.
+* so TOUT = TOPA when PA = NA; the error is their mismatch plus the shared pair's,
+* the latter raised by 1/0.8, the followers' gain. Sinks of two L 20 in series
+* leave 0.45 mV of their mismatch at TOUT; series switches alike in both, the
+* input one always on.
 XFA1  VDD  TOPA   PA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
 XGA1  VDD  TSENSE NA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
 XGA2  VDD  TSENSE NA   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -44,8 +47,12 @@ XKA3  NA   NF     KA2  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as
 XKA4  KA2  NF     KA4  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 XWA1  KA3  VDD    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XWA2  KA4  S1     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-* PA holds against the mux's charge sharing
-XCHA  PA   VSS           sky130_fd_pr__cap_mim_m3_1   w=45 l=45
+* 4 pF on PA, so that the shared pair's gate charge and the mux's charge sharing
+* move PA, and with it the charge in XFA, by a few mV
+XCHAa  PA   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
+XCHAb  PA   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
+XCHAc  PA   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
+XCHAd  PA   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
 
 *---- TOPB followers -----------------------------------------------------------
 XFB1  VDD  TOPB   PB   VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -62,10 +69,14 @@ XKB3  NB   NF     KB2  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as
 XKB4  KB2  NF     KB4  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 XWB1  KB3  VDD    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XWB2  KB4  S2     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XCHB  PB   VSS           sky130_fd_pr__cap_mim_m3_1   w=45 l=45
+XCHBa  PB   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
+XCHBb  PB   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
+XCHBc  PB   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
+XCHBd  PB   VSS           sky130_fd_pr__cap_mim_m3_1   w=22.5 l=22.5
 
 *---- VBE followers ------------------------------------------------------------
-* PMOS, each in its own n-well on its source, so VBE (0.45 V hot) lands near 1.3 V
+* PMOS, each in its own n-well on its source, so VBE (0.45 V hot) lands near 1.3 V.
+* Sources at 1.5 times the NMOS sinks' current: only they charge PV after power-up.
 XFV1  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XGV1  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XGV2  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -74,15 +85,22 @@ XGV3  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as
 XFV3  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XFV4  VSS  VBE    PV   PV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
 XGV4  VSS  TSENSE NV   NV  sky130_fd_pr__pfet_g5v0d10v5 w=10   l=8   ad=2.9   as=2.9   pd=20.58 ps=20.58
-XKV1  PV   PF     KV1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XKV2  KV1  PF     KV3  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XKV3  NV   PF     KV2  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XKV4  KV2  PF     KV4  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XKV1  PV   PF     KV1  VDD sky130_fd_pr__pfet_g5v0d10v5 w=3    l=20  ad=0.87  as=0.87  pd=6.58 ps=6.58
+XKV2  KV1  PF     KV3  VDD sky130_fd_pr__pfet_g5v0d10v5 w=3    l=20  ad=0.87  as=0.87  pd=6.58 ps=6.58
+XKV3  NV   PF     KV2  VDD sky130_fd_pr__pfet_g5v0d10v5 w=3    l=20  ad=0.87  as=0.87  pd=6.58 ps=6.58
+XKV4  KV2  PF     KV4  VDD sky130_fd_pr__pfet_g5v0d10v5 w=3    l=20  ad=0.87  as=0.87  pd=6.58 ps=6.58
 XWV1  KV3  VSS    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XWV2  KV4  SB0    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XCHV  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=55 l=55
+* 6 pF, since the PMOS followers have the most gate area
+XCHVa  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
+XCHVb  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
+XCHVc  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
+XCHVd  PV   VSS           sky130_fd_pr__cap_mim_m3_1   w=27.5 l=27.5
 
 *---- mux ----------------------------------------------------------------------
+* While off, INP is parked on PV and INN at VSS, so that the pair always leaves off
+* with INN below INP: the INP side then keeps conducting and its gate charge
+* moves by tens of mV, not by the whole step.
 XTAPN PA   S1  INP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTAPP PA   SB1 INP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTANN NA   S1  INN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -117,8 +135,6 @@ XP1c  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.
 XN1c  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
 XN1d  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
 XP1d  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
-XMTa  TS   NF   TSK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMTb  TSK  NF   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=20  ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMT   TS   NBS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
 * L 20 puts the load in strong inversion, so its mismatch reaches the input at
 * about a fifth
