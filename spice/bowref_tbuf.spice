@@ -136,10 +136,11 @@ XN1c  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.
 XN1d  D    INN  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
 XP1d  O1   INP  TS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=6    l=8   ad=1.74  as=1.74  pd=12.58 ps=12.58
 XMT   TS   NBS  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2    l=4   ad=0.58  as=0.58  pd=4.58 ps=4.58
-* L 20 puts the load in strong inversion, so its mismatch reaches the input at
-* about a fifth
-XMD   D    D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20  ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMO   O1   D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4    l=20  ad=1.16  as=1.16  pd=8.58 ps=8.58
+* L 20 puts the load in strong inversion, so its mismatch reaches TOUT at about
+* a third. W 8 brings D closer to O1, which sits at XPO's gate voltage, and so cuts
+* the systematic error from 0.9 to 0.6 mV at ff_hot.
+XMD   D    D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8    l=20  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMO   O1   D    VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8    l=20  ad=2.32  as=2.32  pd=16.58 ps=16.58
 * off clamp, long to limit its pull through Cc
 XMCO  O1   BEN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10  ad=0.122 as=0.122 pd=1.42 ps=1.42
 
