@@ -106,8 +106,6 @@ echo "tbuf_ipeak_ua = $&tbuf_ipeak_ua"
 echo "tbuf_ioff_ua = $&tbuf_ioff_ua"
 echo "tbuf_ovs_pct = $&tbuf_ovs_pct"
 echo "tbuf_pd_ua = $&tbuf_pd_ua"
-let ionu = -ion_a*1e6
-echo "on_topa_ua = $&ionu"
 let s1u = s1*1e6
 let s2u = s2*1e6
 let s3u = s3*1e6
