@@ -31,6 +31,7 @@ test: layout
 	python3 tests/test_model.py
 	python3 tests/test_tport_run.py
 	python3 tests/test_flow_reports.py
+	python3 tests/test_devices.py
 	signoff run signoff/core.toml
 	signoff run signoff/amp.toml
 	signoff run signoff/trim.toml
