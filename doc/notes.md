@@ -372,3 +372,38 @@ development bench is named).
     39.4 to 38.1 us at ss_cold and 125 C; zero state 0.756 to 0.758 uA at ff_hot;
     line_transient_peak 18.55 to 18.58 mV. A longer XMGC (L 32 at W 2) has no model
     bin in the kit's 5 V PMOS, so W 1 L 16 gives the same ratio.
+63. **The native pairs left the specification's device list** (finding R26), and BEN
+    still switched three tails at once (finding R31). Fix: the buffer is rebuilt on
+    g5v0d10v5 devices around always-on source followers: each core node drives the
+    gate of its own follower (NMOS on TOPA and TOPB, PMOS on VBE), biased from a
+    small copy of G under GC whenever the core runs; TSENSE drives a matched
+    follower for each selection; the mux switches only follower outputs into one
+    shared pair. No gate on a core node changes its charge with SEL or BEN, and no
+    switch touches a core node. Steered pairs were not used: a pair whose feedback
+    gate sits at TSENSE is driven far out of balance at every selection change.
+64. **Maximum L is 20 um in the kit's 5 V nfet** (a follower sink at L 32 stopped the
+    model, as XMGC's did in item 62). Fix: two L 20 devices in series.
+65. **The first followers reached 8.3 mV over samples** (tbuf_func, tt, 10 samples;
+    64 um2 followers and a 64 um2 PMOS pair, two matched stages in series, PMOS
+    matching at 12 mV um). Fix: followers and pair of 4 x W6 L8 NMOS, VBE followers
+    4 x W10 L8 PMOS; worst 3.6 mV.
+66. **14 fC reached TOPB on a TOPA to TOPB selection with 1.9 pF holds**
+    (tbuf_inject). Cause: when the new selection is lower, INN rises above INP, the
+    pair's INP side turns off and its gate charge lands on the follower output.
+    Fix: 4 pF on PA and PB, 6 pF on PV.
+67. **Parking the pair's INN on PV while off put 17.6 fC into VBE at the BEN edge**:
+    the two switches overlapped and shorted PV to NV at 0 V. Parked on NV, 16 fC
+    reached TOPA on TOPA to off at ff_hot, since NV sits above INP. Fix: INN is
+    parked at VSS, INP on PV, so the pair always leaves off with its input side on.
+68. **58 fC reached VBE at the first selection** (100 us after power-up, ss_cold):
+    the PV hold is charged only by its follower's source current. Fix: the VBE
+    followers run at 1.5 times the current; the bench's first event is at 100 us.
+    A selection in the first 80 us after power-up at ss_cold still moves more; the
+    datasheet's test-port section says to wait 100 us.
+69. **The bench's replica understated the buffer's off current** (1.79 uA against
+    2.32 with the real core at ff_hot, where the core current nearly doubles).
+    Fix: the G copy cut to 1/50 and the always-on part of the pair's tail dropped
+    (1.70 uA at ff_hot); tbuf_off_current is measured in tbuf_loop on the real core.
+70. **Series L 40 first-stage loads cut the buffer's phase margin from 55 to 48 deg**
+    at ff_hot, and XPO at W16 L4 to 34 deg. Fix: both reverted; a W8 L20 load
+    halves the systematic error for 0.7 deg.
