@@ -277,6 +277,7 @@ def cap_array(lay, frame, parts, x_right, y):
     # arrays stacked upward, right-aligned; top plates joined by an m4 bus above each
     # array, bottom plates by one below; both buses reach an m3 pin right of the arrays
     x_pin = x_right - 1.0
+    plane = [math.inf, math.inf, -math.inf, -math.inf]
     for name, (bot_net, top_net) in parts.items():
         pins = lay.pins_of[name]
         bx0, by0, bx1, by1 = pins["box"]
@@ -295,7 +296,16 @@ def cap_array(lay, frame, parts, x_right, y):
             band_y = y_bus + side * 2.5
             lay.bands.append((frame, [(net, x_pin, min(y_bus, band_y), max(y_bus, band_y), "m3")],
                               band_y, side * TRACK_PITCH))
+            plane = [min(plane[0], bx0 + dx - 1.0), min(plane[1], y_bus - 1.5),
+                     x_pin - 1.0, max(plane[3], y_bus + 1.5)]
         y = by1 - by0 + y + 8.0 + 3.0
+
+    # The bottom plates are metal3 and would face the substrate, and Cc ties both of
+    # its nets to G above a few kHz: an m2 plane on VDD under every array keeps G and
+    # cz off VSS. It reaches its VDD track by a tab down from its lower right corner.
+    lay.rect(frame, "metal2", *plane)
+    x_tab, y_tab = plane[2] - 1.0, plane[1] - 4.5
+    lay.bands.append((frame, [("VDD", x_tab, y_tab, plane[1] + 0.5, "m2")], y_tab, -TRACK_PITCH))
     return y
 
 
@@ -311,6 +321,9 @@ def route(lay):
         ys = {net: y0 + k * step for k, net in enumerate(order)}
         for net, x, ylo, yhi, *m3 in pins:
             y = ys[net]
+            if m3 == ["m2"]:
+                lay.rect(frame, "metal2", x - 0.5, min(y - 0.2, ylo), x + 0.5, max(y + 0.2, yhi))
+                continue
             if m3:
                 lay.rect(frame, "metal3", x - 0.2, min(y - 0.2, ylo), x + 0.2, max(y + 0.2, yhi))
                 vias.append((frame, "via2", x, y, VIA2))
