@@ -82,9 +82,11 @@ TRACK_W, TRACK_PITCH = 0.28, 0.44
 SPINE_W, SPINE_PITCH = 0.40, 0.90
 VIA1, VIA2, VIA3 = 0.26, 0.28, 0.32
 GAP = {"pfet": 3.0, "nfet": 1.2, "iso": 9.0, "res": 1.5}
-BAND_GAP = 0.8
+MCON = 0.17
+BAND_GAP = 1.4               # device edge to first track: an m1 stub, then li past the guard ring
 ROW_GAP = 2.5
-CC_ROWS = 5                  # Cc rows, about the height of the transistor rows
+CAP_GAP = 11.0               # between arrays: a bus each and their tracks
+CAP_PITCH = (33.0, 31.6)     # MIM unit of 30 x 30 in the kit's array
 ISO = (1.5, 2.6, 3.2, 3.7)   # from the guard ring: n-well ring in, tap centre, deep n-well, n-well ring out
 
 
@@ -103,7 +105,7 @@ def cap_name(nx, ny):
 
 #---- devices from the kit's generators, their metal read back as pins ---------
 
-def generate(devices, resistors, caps, unit):
+def generate(devices, resistors, caps, unit, script):
     tcl = ["snap internal", "load scratch -silent"]
 
     def gen(name, call):
@@ -122,7 +124,7 @@ def generate(devices, resistors, caps, unit):
         gen(name, f"sky130::sky130_fd_pr__cap_mim_m3_1 inst_{name} w {unit[0]} l {unit[1]} "
                   f"nx {nx} ny {ny}")
     tcl.append("writeall force " + " ".join(sorted(devices) + sorted(resistors) + sorted(caps)))
-    magic("\n".join(tcl), "devices.tcl", OUT)
+    magic("\n".join(tcl), script + ".tcl", OUT)
     pins = {name: mos_pins(name, d) for name, d in devices.items()}
     pins.update({name: res_pins(name) for name in resistors})
     pins.update({name: cap_pins(name) for name in caps})
@@ -235,27 +237,42 @@ def row_width(pins_of, devs):
     return sum(b[2] - b[0] for b in boxes) + sum(GAP[d["kind"]] for d in devs[1:])
 
 
-def stack_rows(lay, frame, rows, x_of, y):
+def clear(y, height, windows):
+    # lowest start at or above y whose span misses every keep-out window
+    for w0, w1 in sorted(windows):
+        if y < w1 and y + height > w0:
+            y = w1
+    return y
+
+
+def stack_rows(lay, frame, rows, x_of, y, windows=()):
     # stripes and ring sides reach down into a band under the row, gate bars up into one above
     for devs in rows:
         n_lower = len({n for d in devs for n in d["stripes"] + [d["body"]] + (["VDD"] if d["iso"] else [])})
         n_upper = len({n for d in devs for n in d["gates"]})
         margin = ISO[3] if any(d["iso"] for d in devs) else 0
-        y_dev = y + (n_lower - 1) * TRACK_PITCH + BAND_GAP + 0.5 + margin
+        height = max(lay.pins_of[cell_name(d)]["box"][3] - lay.pins_of[cell_name(d)]["box"][1] for d in devs)
+        below = (n_lower - 1) * TRACK_PITCH + BAND_GAP + 0.5 + margin
+        above = BAND_GAP + margin + (n_upper - 1) * TRACK_PITCH
+        y = clear(y, below + height + above + 0.5, windows)
+        y_dev = y + below
         lower, upper, top = lay.row(frame, devs, x_of(devs), y_dev)
-        lay.bands.append((frame, lower, y_dev - BAND_GAP - margin, -TRACK_PITCH))
-        lay.bands.append((frame, upper, top + BAND_GAP + margin, TRACK_PITCH))
-        y = top + BAND_GAP + margin + (n_upper - 1) * TRACK_PITCH + ROW_GAP
+        lay.bands.append((frame, lower, y_dev - BAND_GAP - margin, -TRACK_PITCH, "m1"))
+        lay.bands.append((frame, upper, top + BAND_GAP + margin, TRACK_PITCH, "m1"))
+        y = top + above + ROW_GAP
     return y
 
 
-def res_row(lay, frame, res, x_right, y):
+def res_row(lay, frame, res, x_left, y, windows=()):
     # resistors upright side by side: lower ends and rings down, upper ends up
     names = [res_name(w, l) for _, _, w, l in res]
     boxes = [lay.pins_of[n]["box"] for n in names]
-    x = x_right - sum(b[2] - b[0] for b in boxes) - GAP["res"] * (len(res) - 1)
+    x = x_left
     n_lower = len({r[0] for r in res} | {"VSS"})
-    y_dev = y + (n_lower - 1) * TRACK_PITCH + BAND_GAP + 0.5
+    below = (n_lower - 1) * TRACK_PITCH + BAND_GAP + 0.5
+    above = BAND_GAP + (len({r[1] for r in res}) - 1) * TRACK_PITCH
+    y = clear(y, below + max(b[3] - b[1] for b in boxes) + above + 0.5, windows)
+    y_dev = y + below
     lower, upper, top = [], [], y_dev
     for (a, b, w, l), name, (bx0, by0, bx1, by1) in zip(res, names, boxes):
         pins = lay.pins_of[name]
@@ -268,9 +285,9 @@ def res_row(lay, frame, res, x_right, y):
         upper.append((b, (hi[0] + hi[2]) / 2 + dx, hi[1] + dy, hi[3] + dy))
         x += bx1 - bx0 + GAP["res"]
         top = max(top, y_dev + by1 - by0)
-    lay.bands.append((frame, lower, y_dev - BAND_GAP, -TRACK_PITCH))
-    lay.bands.append((frame, upper, top + BAND_GAP, TRACK_PITCH))
-    return top + BAND_GAP + (len({r[1] for r in res}) - 1) * TRACK_PITCH + ROW_GAP
+    lay.bands.append((frame, lower, y_dev - BAND_GAP, -TRACK_PITCH, "m1"))
+    lay.bands.append((frame, upper, top + BAND_GAP, TRACK_PITCH, "m1"))
+    return top + above + ROW_GAP
 
 
 def cap_array(lay, frame, parts, x_right, y):
@@ -278,6 +295,7 @@ def cap_array(lay, frame, parts, x_right, y):
     # array, bottom plates by one below; both buses reach an m3 pin right of the arrays
     x_pin = x_right - 1.0
     plane = [math.inf, math.inf, -math.inf, -math.inf]
+    buses = []
     for name, (bot_net, top_net) in parts.items():
         pins = lay.pins_of[name]
         bx0, by0, bx1, by1 = pins["box"]
@@ -295,47 +313,57 @@ def cap_array(lay, frame, parts, x_right, y):
             side = -1 if plate == "bot" else 1
             band_y = y_bus + side * 2.5
             lay.bands.append((frame, [(net, x_pin, min(y_bus, band_y), max(y_bus, band_y), "m3")],
-                              band_y, side * TRACK_PITCH))
+                              band_y, side * TRACK_PITCH, "m2"))
+            buses.append(y_bus)
             plane = [min(plane[0], bx0 + dx - 1.0), min(plane[1], y_bus - 1.5),
                      x_pin - 1.0, max(plane[3], y_bus + 1.5)]
         y = by1 - by0 + y + 8.0 + 3.0
+    # the m2 tracks of the buses between arrays: rows under the arrays keep their
+    # tracks off these heights, where the tracks' vias at the spines would meet them
+    windows = [(buses[k] - 1.0, buses[k + 1] + 1.0) for k in range(1, len(buses) - 1, 2)]
+    windows.append((buses[-1] - 1.0, buses[-1] + 4.0))
+    return plane, windows
 
+
+def shield(lay, frame, plane):
     # The bottom plates are metal3 and would face the substrate, and Cc ties both of
     # its nets to G above a few kHz: an m2 plane on VDD under every array keeps G and
     # cz off VSS. It reaches its VDD track by a tab down from its lower right corner.
     lay.rect(frame, "metal2", *plane)
     x_tab, y_tab = plane[2] - 1.0, plane[1] - 4.5
-    lay.bands.append((frame, [("VDD", x_tab, y_tab, plane[1] + 0.5, "m2")], y_tab, -TRACK_PITCH))
-    return y
+    lay.bands.append((frame, [("VDD", x_tab, y_tab, plane[1] + 0.5, "m2")], y_tab, -TRACK_PITCH, "m2"))
 
 
 #---- routing ------------------------------------------------------------------
 
 def route(lay):
     tracks, vias = {}, []
-    for frame, pins, y0, step in lay.bands:
+    for frame, pins, y0, step, layer in lay.bands:
         order = []
         for net, *_ in sorted(pins, key=lambda p: p[1]):
             if net not in order:
                 order.append(net)
         ys = {net: y0 + k * step for k, net in enumerate(order)}
-        for net, x, ylo, yhi, *m3 in pins:
+        for net, x, ylo, yhi, *kind in pins:
             y = ys[net]
-            if m3 == ["m2"]:
+            if kind == ["m2"]:
                 lay.rect(frame, "metal2", x - 0.5, min(y - 0.2, ylo), x + 0.5, max(y + 0.2, yhi))
                 continue
-            if m3:
+            if kind:
                 lay.rect(frame, "metal3", x - 0.2, min(y - 0.2, ylo), x + 0.2, max(y + 0.2, yhi))
                 vias.append((frame, "via2", x, y, VIA2))
                 continue
-            if y - 0.25 < ylo or y + 0.25 > yhi:
-                lay.rect(frame, "metal1", x - 0.115, min(y - 0.25, ylo), x + 0.115, max(y + 0.25, yhi))
-            # stripes are 0.23 um, narrower than via1 with its end enclosure
-            lay.rect(frame, "metal1", x - VIA1 / 2, y - VIA1 / 2 - 0.06, x + VIA1 / 2, y + VIA1 / 2 + 0.06)
-            vias.append((frame, "via1", x, y, VIA1))
+            # m1 tracks under the plane: the pin's m1 reaches past the guard ring, li
+            # crosses the other tracks of the band, a contact at each end
+            y_sw = y0 - math.copysign(0.7, step)
+            lay.rect(frame, "metal1", x - 0.115, min(y_sw - 0.145, ylo), x + 0.115, max(y_sw + 0.145, yhi))
+            lay.rect(frame, "locali", x - 0.115, min(y, y_sw) - 0.165, x + 0.115, max(y, y_sw) + 0.165)
+            for yc in (y_sw, y):
+                vias.append((frame, "viali", x, yc, MCON))
+                lay.rect(frame, "metal1", x - 0.145, yc - 0.145, x + 0.145, yc + 0.145)
         for net in order:
             xs = [p[1] for p in pins if p[0] == net]
-            tracks.setdefault(net, []).append((frame, ys[net], min(xs), max(xs)))
+            tracks.setdefault(net, []).append((frame, ys[net], min(xs), max(xs), layer))
     missing = [p for p in PORTS if p not in tracks]
     if missing:
         sys.exit(f"amp.py: ports with no pin: {missing}")
@@ -378,14 +406,17 @@ def route(lay):
     y_link = min(ys_all) - 2.0
     spine_y = {}
     for net, ts in tracks.items():
-        for frame, y, x0, x1 in ts:
+        for frame, y, x0, x1, layer in ts:
             x0, x1 = x0 + shift[frame], x1 + shift[frame]
             if net in spine[frame]:
                 sx = spine[frame][net]
                 x0, x1 = min(x0, sx), max(x1, sx)
                 square("via2", sx, y, VIA2)
+                if layer == "m1":
+                    square("via1", sx, y, VIA1)
+                    rect("metal2", sx - 0.25, y - 0.25, sx + 0.25, y + 0.25)
                 spine_y.setdefault((frame, net), []).append(y)
-            rect("metal2", x0 - 0.25, y - TRACK_W / 2, x1 + 0.25, y + TRACK_W / 2)
+            rect("metal1" if layer == "m1" else "metal2", x0 - 0.25, y - TRACK_W / 2, x1 + 0.25, y + TRACK_W / 2)
 
     # links under everything join a net's left and right spines
     for net in spine["L"]:
@@ -415,8 +446,9 @@ def route(lay):
             sx, y = spine[frame][net], min(spine_y[(frame, net)])
             box, layer = (sx - SPINE_W / 2, y, sx + SPINE_W / 2, y + 0.2), "metal3"
         else:
-            f, y, x0, _ = ts[0]
-            box, layer = (x0 + shift[f], y - TRACK_W / 2, x0 + shift[f] + 0.2, y + TRACK_W / 2), "metal2"
+            f, y, x0, _, layer = ts[0]
+            box = (x0 + shift[f], y - TRACK_W / 2, x0 + shift[f] + 0.2, y + TRACK_W / 2)
+            layer = "metal1" if layer == "m1" else "metal2"
         tcl.append("box values " + " ".join(f"{snap(v):.3f}um" for v in box))
         tcl.append(f"label {net} c {layer}")
 
@@ -424,33 +456,60 @@ def route(lay):
     return "\n".join(tcl)
 
 
+def cap_parts(n_cc, n_cg, nx):
+    # Cc in full rows of nx units and the rest in one short row, CG above it the same way
+    parts, nets = {}, {}
+    for count, tag, pair in ((n_cc, "", ("G", "cz")), (n_cg, "_g", ("VDD", "G"))):
+        for cols, rows in ((nx, count // nx), (count % nx, 1)):
+            if cols and rows:
+                name = cap_name(cols, rows) + tag
+                parts[name], nets[name] = (cols, rows), pair
+    return parts, nets
+
+
 def main():
     fresh(OUT)
     n_cc, n_cg, cw, cl, res = schematic()
-    # Cc: CC_ROWS rows of nx units, or full rows and the rest in one short row; CG above
-    # in rows of the same length
-    nx = math.ceil(n_cc / CC_ROWS)
-    parts = {cap_name(nx, n_cc // nx): (nx, n_cc // nx)}
-    nets = {cap_name(nx, n_cc // nx): ("G", "cz")}
-    if n_cc % nx:
-        parts[cap_name(n_cc % nx, 1)] = (n_cc % nx, 1)
-        nets[cap_name(n_cc % nx, 1)] = ("G", "cz")
-    for k, count in enumerate([nx] * (n_cg // nx) + ([n_cg % nx] if n_cg % nx else [])):
-        name = cap_name(count, 1) + f"_g{k}"
-        parts[name] = (count, 1)
-        nets[name] = ("VDD", "G")
     rows = PAIR_ROWS + LOAD_ROWS + BIAS_ROWS
     devices = {cell_name(d): d for row in rows for d in row}
     resistors = {res_name(w, l): (w, l) for _, _, w, l in res.values()}
-    lay = Layout(generate(devices, resistors, parts, (cw, cl)))
-    # RZ and RW beside the array, between it and the channel
+    pins = generate(devices, resistors, {}, (cw, cl), "devices")
     rz = [res["XRZ"], res["XRW"]]
-    boxes = [lay.pins_of[res_name(w, l)]["box"] for _, _, w, l in rz]
-    x_cap = -2.0 - sum(b[2] - b[0] for b in boxes) - GAP["res"] * (len(rz) - 1) - 4.0
-    res_row(lay, "L", rz, -2.0, 6.0)
-    cap_array(lay, "L", nets, x_cap, 0.0)
-    y = stack_rows(lay, "R", PAIR_ROWS + LOAD_ROWS, lambda devs: 0.0, 0.0)
-    stack_rows(lay, "R", BIAS_ROWS, lambda devs: 0.0, y + 6.0)
+    under = LOAD_ROWS + BIAS_ROWS
+
+    # the stacks, drawn once aside for their sizes
+    trial = Layout(pins)
+    height = stack_rows(trial, "L", under, lambda devs: 0.0, res_row(trial, "L", rz, 0.0, 0.0))
+    width = max(max(row_width(pins, devs) + ISO[3] * 2 * sum(d["iso"] for d in devs) for devs in under),
+                sum(pins[res_name(w, l)]["box"][2] - pins[res_name(w, l)]["box"][0] for *_, w, l in rz))
+    beside_height = stack_rows(trial, "R", PAIR_ROWS, lambda devs: 0.0, 0.0)
+    beside_width = max(row_width(pins, devs) for devs in PAIR_ROWS)
+
+    # The loads, the second stage, the bias and the resistors sit under the arrays,
+    # below the plane (frame L). The pair stays off the plane, beside the channel
+    # (frame R): under the plane T took 80 fF from VDD. The array's row length is the
+    # one that gives the least area at an aspect ratio of 3 or less.
+    def area(nx):
+        parts, _ = cap_parts(n_cc, n_cg, nx)
+        tall = max(sum(r * CAP_PITCH[1] + CAP_GAP for _, r in parts.values()), beside_height,
+                   height + CAP_GAP * (len(parts) - 1))
+        wide = nx * CAP_PITCH[0] + beside_width + 20.0
+        if nx * CAP_PITCH[0] < width + 8.0 or max(wide, tall) > 3 * min(wide, tall):
+            return math.inf
+        return wide * tall
+    nx = min(range(2, 41), key=area)
+    parts, nets = cap_parts(n_cc, n_cg, nx)
+    pins.update(generate({}, {}, parts, (cw, cl), "caps"))
+    lay = Layout(pins)
+    plane, windows = cap_array(lay, "L", nets, -2.0, 0.0)
+    # right-aligned under the arrays, so that their tracks to the channel stay short
+    def x_right(devs):
+        return plane[2] - 3.0 - row_width(pins, devs) - ISO[3] * 2 * sum(d["iso"] for d in devs)
+    res_width = sum(pins[res_name(w, l)]["box"][2] - pins[res_name(w, l)]["box"][0] for *_, w, l in rz)
+    y = res_row(lay, "L", rz, plane[2] - 3.0 - res_width - GAP["res"], plane[1] + 0.5, windows)
+    top = stack_rows(lay, "L", under, x_right, y, windows)
+    shield(lay, "L", [plane[0], plane[1], plane[2], max(plane[3], top)])
+    stack_rows(lay, "R", PAIR_ROWS, lambda devs: 0.0, plane[1])
     magic(route(lay), "top.tcl", OUT)
     gds = os.path.join(os.path.dirname(OUT), CELL + ".gds")
     if not os.path.isfile(gds):
