@@ -171,9 +171,10 @@ def cap_pins(name):
 
 
 #---- placement ----------------------------------------------------------------
-# Frame L (Cc array, resistors) lies left of x = 0, frame R (transistor rows)
-# right of the spine channel. Every pin reaches an m2 track of its row's band (an
-# m1 pin by via1, an m3 pin by via2); each track runs to its net's m3 spine.
+# Frame L (the MIM arrays over their VDD plane, and the rows under it) lies left of
+# x = 0, frame R (the pair) right of the spine channel. A device's m1 pin reaches an
+# m1 track of its row's band by li, an array's m3 pin an m2 track by via2; each track
+# runs to its net's m3 spine.
 
 class Layout:
     def __init__(self, pins_of):

@@ -58,8 +58,12 @@ XRW   sw    VSS   VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=33 $ 49 kOhm, 2
 *---- Miller compensation ------------------------------------------------------
 * XRZ puts a zero near the G pole (gm2 against the mirror gates and CG). Cc, CG and
 * the mirror gates also tie G to VDD, so with the core off G follows a fast VDD step.
-XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=34 $ 50 kOhm
-XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, 80 x 1.8 pF: the kit draws units up to 30 x 30
+* Cc is the least that holds 60 deg and 12 dB at every corner and crossing together
+* with the line-transient and start-up rows. 60 units held the margins with CG 24 and
+* RZ 63 kOhm, but the slower G raised the 0.5 V line peak to 12.6 mV and start-up to
+* 48 us at ss_cold.
+XRZ   x     cz    VSS        sky130_fd_pr__res_xhigh_po w=1.41 l=36 $ 53 kOhm
+XCC1  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ Cc, 72 x 1.8 pF: the kit draws units up to 30 x 30
 XCC2  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC3  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC4  cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -131,14 +135,6 @@ XCC69 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC70 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC71 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC72 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC73 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC74 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC75 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC76 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC77 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC78 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC79 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC80 cz    G                sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 *---- G shunt ------------------------------------------------------------------
 * Above the zero Cc is a short and the loop gain is about gm1 RZ gm2 / (2 pi f C(G)),
