@@ -407,3 +407,27 @@ development bench is named).
 70. **Series L 40 first-stage loads cut the buffer's phase margin from 55 to 48 deg**
     at ff_hot, and XPO at W16 L4 to 34 deg. Fix: both reverted; a W8 L20 load
     halves the systematic error for 0.7 deg.
+71. **The drawn amplifier put 1.2 pF from G to the substrate** (finding R25; line_step
+    on the build of 6fe0bd5: 37.8 mV down at tt, 54.2 at ss_cold). Cause: Cc's bottom
+    plates (metal3) on G, over the substrate. Fix: a metal2 plane on VDD under every
+    MIM array, with G's and cz's wires over it (extraction, `signoff extract
+    signoff/amp.toml`: G 78 fF and cz 20 fF to VSS, from 1203 and 81 fF; G 7.6 pF to
+    VDD). The drawn line step now matches the schematic's (item 77).
+72. **The plane's 7 pF from G to VDD cut the phase margin at ff_hot from 63.2 to 60.6
+    deg** (59.4 at ff_hot_lv). Fix: RZ retuned (item 76).
+73. **With the input pair under the plane, T took 82 fF and TOPA 119 fF from VDD**, and
+    the line step rose about 3 mV. Fix: the pair stays beside the channel, off the
+    plane.
+74. **Rows left-aligned under the arrays gave cz 102 fF and G 123 fF to VSS** through
+    their long metal1 tracks. Fix: the rows sit next to the channel (cz 20 fF, G 78 fF).
+75. **Scaling RZ with C(G) lost 2.8 dB of gain margin** (Cc 46 units, CG 33, RZ of
+    57 um). Cause: 1/gm2 (about 30 kOhm) subtracts from RZ, and the margin follows
+    C(G) / (RZ - 1/gm2). Fix: the sweep runs on the extraction.
+76. **Smaller Cc raises the amplifier's response at T, and start-up time grows with CG
+    and RZ.** With 60 Cc units, 24 CG and RZ of 43 um both loop margins held (61.6 deg,
+    12.23 dB), but line_transient_peak rose to 12.55 mV at ss_cold and start-up to
+    48.3 us at ss_cold and 125 C. Fix: Cc sized against line_transient_peak and
+    startup_time as well as the margins: 72 Cc units, 12 CG, RZ of 36 um (53 kOhm),
+    the least that holds them all (loop at the corners and crossings: 61.4 deg at
+    ff_hot_lv, 12.02 dB at ss_cold_hv). The amplifier's area fell from 147,820 to
+    126,640 um2, its loads, second stage, bias and resistors now under the arrays.
