@@ -37,7 +37,9 @@ xb vddb 0 vddlb hi hi 0 0 0 0 hi 0 0 0 0 0 0 0 0
 + t4b t3b t2b t1b t0b tb4b tb3b tb2b tb1b tb0b s2b s1b s0b sb2b sb1b sb0b benb enbb rstnb bowref_logic5
 
 *---- C: TRIM 24, C7..C5 high and C 7 from power-up ----------------------------
-xc vddc 0 vddlc hi hi hi hi 0 0 0 hi hi hi 0 0 hi hi hi
+* EN falls 0.5 us after READYD's rise in the second run only
+venc  enc   0 pwl(0 0 10u {vdd})
+xc vddc 0 vddlc enc hi hi hi 0 0 0 hi hi hi 0 0 hi hi hi
 + t4c t3c t2c t1c t0c tb4c tb3c tb2c tb1c tb0c s2c s1c s0c sb2c sb1c sb0c benc enbc rstnc bowref_logic5
 
 *---- E: static VDDLG threshold, a .dc after the transient ---------------------
@@ -46,6 +48,21 @@ vddle vddle 0 dc 0 pwl(0 0 10u {vddl})
 vhie  hie   0 dc {vdd} pwl(0 0 10u {vdd})
 xe vdde 0 vddle hie hie 0 0 0 0 0 0 0 0 0 0 0 0 0
 + t4e t3e t2e t1e t0e tb4e tb3e tb2e tb1e tb0e s2e s1e s0e sb2e sb1e sb0e bene enbe rstne bowref_logic5
+
+*---- breakpoints over READYD's edges in the second run ------------------------
+* alter takes about 1000 numbers at most, so 480 breakpoints a source
+vbrk0 brk0 0 pwl(0 0 1 0)
+vbrk1 brk1 0 pwl(0 0 1 0)
+vbrk2 brk2 0 pwl(0 0 1 0)
+vbrk3 brk3 0 pwl(0 0 1 0)
+vbrk4 brk4 0 pwl(0 0 1 0)
+vbrk5 brk5 0 pwl(0 0 1 0)
+rbrk0 brk0 0 1meg
+rbrk1 brk1 0 1meg
+rbrk2 brk2 0 1meg
+rbrk3 brk3 0 1meg
+rbrk4 brk4 0 1meg
+rbrk5 brk5 0 1meg
 
 *---- D: VDD late, TRIM 0 ------------------------------------------------------
 xd vddd 0 vddld hid hid 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -59,6 +76,7 @@ meas tran try_a  when v(xa.ready)=2.5 rise=1
 meas tran trd_a  when v(xa.readyd)=2.5 rise=1
 meas tran tlg_b  when v(xb.vddlg)=2.5 rise=1
 meas tran trd_b  when v(xb.readyd)=2.5 rise=1
+meas tran trd_c  when v(xc.readyd)=2.5 rise=1
 meas tran tlg_b2 when v(xb.vddlg)=2.5 rise=2
 meas tran vlr_b  find v(vddlb) when v(xb.vddlg)=2.5 rise=1
 meas tran vlf_b  find v(vddlb) when v(xb.vddlg)=2.5 fall=1
@@ -77,6 +95,7 @@ meas tran id4 avg i(vddld) from=60u to=70u
 let ready_delay_us = (trd_a - try_a) / 1u
 let vddl_late_delay_us = (trd_b - tlg_b) / 1u
 let vddlg_rise_v = vlr_b
+set trdcs = "$&trd_c"
 let tsb1 = tlg_b + 1u
 let tsb2 = tlg_b2 + 1u
 set tsb1s = "$&tsb1"
@@ -152,7 +171,8 @@ let err_b = err - err_a
 let svc = v(vddc)
 let rdc = v(xc.readyd)  gt  svc/2
 let onc = (v(s2c) gt svc/2) + (v(benc) gt svc/2) + (v(t0c) gt svc/2) + (v(tb4c) gt svc/2) + (v(tb3c) gt svc/2)
-let winc = (svc  gt  2) * (time  lt  40u)
+* the edge itself is judged in the second run
+let winc = (svc  gt  2) * (time  lt  40u) * (abs(time - $trdcs)  gt  50n)
 let viol = (onc  gt  0.5) * (rdc  lt  0.5) * winc
 let err = err + mean(viol) * length(viol)
 let tc = (v(t4c) gt svc/2)*16 + (v(t3c) gt svc/2)*8 + (v(t2c) gt svc/2)*4 + (v(t1c) gt svc/2)*2 + (v(t0c) gt svc/2)
@@ -168,12 +188,128 @@ let i = floor(10u / dt + 0.5)
 let err = err + (v(rstnd)[i]  gt  0.2 * lnom)
 let i = floor(60u / dt + 0.5)
 let err = err + (v(rstnd)[i]  lt  0.8 * lnom)
-let logic5_errors = err
+let err_main = err
+set err_mains = "$&err"
+set err_as = "$&err_a"
+set err_bs = "$&err_b"
+set err_cs = "$&err_c"
+set pre_cs = "$&pre_c"
+
+* C again, to 1 us past READYD's rise, with EN low 0.5 us after it. The simulator
+* can step over a regenerative edge in one step of 1 to 3 ns, and crossings read
+* inside that step are an interpolation; breakpoints every 20 ps over READYD's rise
+* and fall make it resolve both. Every gate after READYD must cross VDD/2 only once
+* READYD is above 80 % of VDD (rise) or below 20 % (fall).
+let vv = vecmax(v(vddc))
+let h5 = vv / 2
+let h2 = vv * 0.2
+let h8 = vv * 0.8
+set h5s = "$&h5"
+set h2s = "$&h2"
+set h8s = "$&h8"
+let trdc = $trdcs
+let ten = trdc + 0.5u
+let ten1 = ten + 10n
+let tstop2 = trdc + 1u
+set tens = "$&ten"
+set tstop2s = "$&tstop2"
+alter @venc[pwl] = [ 0 0 10u $&vv $&ten $&vv $&ten1 0 ]
+let bk = vector(960)
+let bm = floor(bk / 2)
+* READYD's rise in the second run lands up to about 10 ns from the first run's: 48 ns
+* of breakpoints about it. Times pass as 7 digits (10 ps here), so 20 ps spacing.
+let bp = (trdc - 24n + (bm + 0) * 20p) * (bm * 2 eq bk)
+alter @vbrk0[pwl] = [ $&bp ]
+let bp = (trdc - 24n + (bm + 480) * 20p) * (bm * 2 eq bk)
+alter @vbrk1[pwl] = [ $&bp ]
+let bp = (trdc - 24n + (bm + 960) * 20p) * (bm * 2 eq bk)
+alter @vbrk2[pwl] = [ $&bp ]
+let bp = (trdc - 24n + (bm + 1440) * 20p) * (bm * 2 eq bk)
+alter @vbrk3[pwl] = [ $&bp ]
+let bp = (trdc - 24n + (bm + 1920) * 20p) * (bm * 2 eq bk)
+alter @vbrk4[pwl] = [ $&bp ]
+let bp = (ten + bm * 20p) * (bm * 2 eq bk)
+alter @vbrk5[pwl] = [ $&bp ]
+tran 10n $tstop2s
+let q = vector(20) * 0 - 1
+let r1 = -1
+let r2 = -1
+let f8 = -1
+let f2 = 1
+meas tran r1 when v(xc.readyd)=$h2s rise=1
+meas tran r2 when v(xc.readyd)=$h8s rise=1
+meas tran f8 when v(xc.readyd)=$h8s fall=1 td=$tens
+meas tran f2 when v(xc.readyd)=$h2s fall=1 td=$tens
+* rise
+meas tran q0 trig v(xc.readyd) val=$h8s rise=1 targ v(xc.ovrb) val=$h5s fall=1
+meas tran q1 trig v(xc.readyd) val=$h8s rise=1 targ v(xc.sel1b) val=$h5s fall=1
+meas tran q2 trig v(xc.readyd) val=$h8s rise=1 targ v(xc.sel0b) val=$h5s fall=1
+meas tran q3 trig v(xc.readyd) val=$h8s rise=1 targ v(s2c) val=$h5s rise=1
+meas tran q4 trig v(xc.readyd) val=$h8s rise=1 targ v(sb2c) val=$h5s fall=1
+meas tran q5 trig v(xc.readyd) val=$h8s rise=1 targ v(benc) val=$h5s rise=1
+meas tran q6 trig v(xc.readyd) val=$h8s rise=1 targ v(t0c) val=$h5s rise=1
+meas tran q7 trig v(xc.readyd) val=$h8s rise=1 targ v(t4c) val=$h5s fall=1
+meas tran q8 trig v(xc.readyd) val=$h8s rise=1 targ v(tb0c) val=$h5s fall=1
+meas tran q9 trig v(xc.readyd) val=$h8s rise=1 targ v(tb4c) val=$h5s rise=1
+* fall
+meas tran p0 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(xc.ovrb) val=$h5s rise=1 td=$tens
+meas tran p1 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(xc.sel1b) val=$h5s rise=1 td=$tens
+meas tran p2 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(xc.sel0b) val=$h5s rise=1 td=$tens
+meas tran p3 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(s2c) val=$h5s fall=1 td=$tens
+meas tran p4 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(sb2c) val=$h5s rise=1 td=$tens
+meas tran p5 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(benc) val=$h5s fall=1 td=$tens
+meas tran p6 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(t0c) val=$h5s fall=1 td=$tens
+meas tran p7 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(t4c) val=$h5s rise=1 td=$tens
+meas tran p8 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(tb0c) val=$h5s rise=1 td=$tens
+meas tran p9 trig v(xc.readyd) val=$h2s fall=1 td=$tens targ v(tb4c) val=$h5s fall=1 td=$tens
+let q[0] = q0
+let q[1] = q1
+let q[2] = q2
+let q[3] = q3
+let q[4] = q4
+let q[5] = q5
+let q[6] = q6
+let q[7] = q7
+let q[8] = q8
+let q[9] = q9
+let q[10] = p0
+let q[11] = p1
+let q[12] = p2
+let q[13] = p3
+let q[14] = p4
+let q[15] = p5
+let q[16] = p6
+let q[17] = p7
+let q[18] = p8
+let q[19] = p9
+* resolution: the longest time step from 0.5 ns before each edge to 1.5 ns after it
+let nt = length(time)
+let tstep = time[1,nt-1] - time[0,nt-2]
+let tmid = time[1,nt-1]
+let rstep = vecmax(tstep * (tmid gt r1 - 0.5n) * (tmid lt r1 + 1.5n)) / 1p
+let fstep = vecmax(tstep * (tmid gt f8 - 0.5n) * (tmid lt f8 + 1.5n)) / 1p
+* outputs on while READYD is below 80 %, power-up to EN low
+let svc = v(vddc)
+let onc = (v(s2c) gt svc/2) + (v(benc) gt svc/2) + (v(t0c) gt svc/2) + (v(tb4c) gt svc/2) + (v(tb3c) gt svc/2)
+let viol = (onc  gt  0.5) * (v(xc.readyd)  lt  svc * 0.8) * (svc  gt  2) * (time  lt  $tens)
+let err_edges = mean(q le 0) * 20 + (rstep gt 50) + (fstep gt 50) + mean(viol) * length(viol)
+let logic5_errors = $err_mains + err_edges
+let readyd_rise_ps = (r2 - r1) / 1p
+let readyd_fall_ps = (f2 - f8) / 1p
+let rise_margin_ps = vecmin(q[0,9]) / 1p
+let fall_margin_ps = vecmin(q[10,19]) / 1p
 echo "logic5_errors = $&logic5_errors"
-echo "errors_a = $&err_a"
-echo "errors_b = $&err_b"
-echo "errors_c = $&err_c"
-echo "c_readyd_at_11us = $&pre_c"
+echo "errors_a = $err_as"
+echo "errors_b = $err_bs"
+echo "errors_c = $err_cs"
+echo "errors_edges = $&err_edges"
+echo "c_readyd_at_11us = $pre_cs"
+echo "readyd_rise_ps = $&readyd_rise_ps"
+echo "readyd_fall_ps = $&readyd_fall_ps"
+echo "rise_margin_ps = $&rise_margin_ps"
+echo "fall_margin_ps = $&fall_margin_ps"
+echo "edge_step_ps = $&rstep $&fstep"
+print q
 * E: VDDL swept up and down
 dc vddle 0.8 1.8 1m
 meas dc vddlg_dc_v when v(xe.vddlg)=$hvs rise=1
