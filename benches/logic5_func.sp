@@ -38,7 +38,8 @@ xb vddb 0 vddlb hi hi 0 0 0 0 hi 0 0 0 0 0 0 0 0
 
 *---- C: TRIM 24, C7..C5 high and C 7 from power-up ----------------------------
 * EN falls 0.5 us after READYD's rise in the second run only
-venc  enc   0 pwl(0 0 10u {vdd})
+.param ten = 1 tbrk = 1
+venc  enc   0 pwl(0 0 10u {vdd} {ten} {vdd} {ten + 10n} 0)
 xc vddc 0 vddlc enc hi hi hi 0 0 0 hi hi hi 0 0 hi hi hi
 + t4c t3c t2c t1c t0c tb4c tb3c tb2c tb1c tb0c s2c s1c s0c sb2c sb1c sb0c benc enbc rstnc bowref_logic5
 
@@ -49,20 +50,11 @@ vhie  hie   0 dc {vdd} pwl(0 0 10u {vdd})
 xe vdde 0 vddle hie hie 0 0 0 0 0 0 0 0 0 0 0 0 0
 + t4e t3e t2e t1e t0e tb4e tb3e tb2e tb1e tb0e s2e s1e s0e sb2e sb1e sb0e bene enbe rstne bowref_logic5
 
-*---- breakpoints over READYD's edges in the second run ------------------------
-* alter takes about 1000 numbers at most, so 480 breakpoints a source
-vbrk0 brk0 0 pwl(0 0 1 0)
-vbrk1 brk1 0 pwl(0 0 1 0)
-vbrk2 brk2 0 pwl(0 0 1 0)
-vbrk3 brk3 0 pwl(0 0 1 0)
-vbrk4 brk4 0 pwl(0 0 1 0)
-vbrk5 brk5 0 pwl(0 0 1 0)
+*---- breakpoints every 40 ps over READYD's edges in the second run -------------
+vbrk0 brk0 0 pulse(0 1m {tbrk} 40p 40p 40p 160p 188)
+vbrk1 brk1 0 pulse(0 1m {ten} 40p 40p 40p 160p 75)
 rbrk0 brk0 0 1meg
 rbrk1 brk1 0 1meg
-rbrk2 brk2 0 1meg
-rbrk3 brk3 0 1meg
-rbrk4 brk4 0 1meg
-rbrk5 brk5 0 1meg
 
 *---- D: VDD late, TRIM 0 ------------------------------------------------------
 xd vddd 0 vddld hid hid 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -197,9 +189,9 @@ set pre_cs = "$&pre_c"
 
 * C again, to 1 us past READYD's rise, with EN low 0.5 us after it. The simulator
 * can step over a regenerative edge in one step of 1 to 3 ns, and crossings read
-* inside that step are an interpolation; breakpoints every 20 ps over READYD's rise
-* and fall make it resolve both. Every gate after READYD must cross VDD/2 only once
-* READYD is above 80 % of VDD (rise) or below 20 % (fall).
+* inside that step are an interpolation; breakpoints every 40 ps over READYD's rise
+* (30 ns) and fall (12 ns) make it resolve both. Every gate after READYD must cross
+* VDD/2 only once READYD is above 80 % of VDD (rise) or below 20 % (fall).
 let vv = vecmax(v(vddc))
 let h5 = vv / 2
 let h2 = vv * 0.2
@@ -209,27 +201,14 @@ set h2s = "$&h2"
 set h8s = "$&h8"
 let trdc = $trdcs
 let ten = trdc + 0.5u
-let ten1 = ten + 10n
 let tstop2 = trdc + 1u
 set tens = "$&ten"
 set tstop2s = "$&tstop2"
-alter @venc[pwl] = [ 0 0 10u $&vv $&ten $&vv $&ten1 0 ]
-let bk = vector(960)
-let bm = floor(bk / 2)
-* READYD's rise in the second run lands up to about 10 ns from the first run's: 48 ns
-* of breakpoints about it. Times pass as 7 digits (10 ps here), so 20 ps spacing.
-let bp = (trdc - 24n + (bm + 0) * 20p) * (bm * 2 eq bk)
-alter @vbrk0[pwl] = [ $&bp ]
-let bp = (trdc - 24n + (bm + 480) * 20p) * (bm * 2 eq bk)
-alter @vbrk1[pwl] = [ $&bp ]
-let bp = (trdc - 24n + (bm + 960) * 20p) * (bm * 2 eq bk)
-alter @vbrk2[pwl] = [ $&bp ]
-let bp = (trdc - 24n + (bm + 1440) * 20p) * (bm * 2 eq bk)
-alter @vbrk3[pwl] = [ $&bp ]
-let bp = (trdc - 24n + (bm + 1920) * 20p) * (bm * 2 eq bk)
-alter @vbrk4[pwl] = [ $&bp ]
-let bp = (ten + bm * 20p) * (bm * 2 eq bk)
-alter @vbrk5[pwl] = [ $&bp ]
+* READYD's rise in the second run lands up to about 10 ns from the first run's
+let tbrk = trdc - 15n
+alterparam ten = $&ten
+alterparam tbrk = $&tbrk
+reset
 tran 10n $tstop2s
 let q = vector(20) * 0 - 1
 let r1 = -1
@@ -292,7 +271,7 @@ let fstep = vecmax(tstep * (tmid gt f8 - 0.5n) * (tmid lt f8 + 1.5n)) / 1p
 let svc = v(vddc)
 let onc = (v(s2c) gt svc/2) + (v(benc) gt svc/2) + (v(t0c) gt svc/2) + (v(tb4c) gt svc/2) + (v(tb3c) gt svc/2)
 let viol = (onc  gt  0.5) * (v(xc.readyd)  lt  svc * 0.8) * (svc  gt  2) * (time  lt  $tens)
-let err_edges = mean(q le 0) * 20 + (rstep gt 50) + (fstep gt 50) + mean(viol) * length(viol)
+let err_edges = mean(q le 0) * 20 + (rstep gt 30) + (fstep gt 30) + mean(viol) * length(viol)
 let logic5_errors = $err_mains + err_edges
 let readyd_rise_ps = (r2 - r1) / 1p
 let readyd_fall_ps = (f2 - f8) / 1p
