@@ -273,8 +273,10 @@ let onc = (v(s2c) gt svc/2) + (v(benc) gt svc/2) + (v(t0c) gt svc/2) + (v(tb4c) 
 let viol = (onc  gt  0.5) * (v(xc.readyd)  lt  svc * 0.8) * (svc  gt  2) * (time  lt  $tens)
 let err_edges = mean(q le 0) * 20 + (rstep gt 30) + (fstep gt 30) + mean(viol) * length(viol)
 let logic5_errors = $err_mains + err_edges
-let readyd_rise_ps = (r2 - r1) / 1p
-let readyd_fall_ps = (f2 - f8) / 1p
+meas tran rrise trig v(xc.readyd) val=$h2s rise=1 targ v(xc.readyd) val=$h8s rise=1
+meas tran rfall trig v(xc.readyd) val=$h8s fall=1 td=$tens targ v(xc.readyd) val=$h2s fall=1 td=$tens
+let readyd_rise_ps = rrise / 1p
+let readyd_fall_ps = rfall / 1p
 let rise_margin_ps = vecmin(q[0,9]) / 1p
 let fall_margin_ps = vecmin(q[10,19]) / 1p
 echo "logic5_errors = $&logic5_errors"
