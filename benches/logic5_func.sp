@@ -289,7 +289,8 @@ echo "readyd_rise_ps = $&readyd_rise_ps"
 echo "readyd_fall_ps = $&readyd_fall_ps"
 echo "rise_margin_ps = $&rise_margin_ps"
 echo "fall_margin_ps = $&fall_margin_ps"
-echo "edge_step_ps = $&rstep $&fstep"
+echo "rise_step_ps = $&rstep"
+echo "fall_step_ps = $&fstep"
 print q
 * E: VDDL swept up and down
 dc vddle 0.8 1.8 1m
