@@ -7,8 +7,9 @@ bowref design review table
 
 The plan of bowref was reviewed twice before and during its first build: the findings
 R1 to R10 came from a reading of the plan, R11 to R17 from a reading of the first
-build, C1 and C2 from a second reading of the plan, and R18 to R24 from a reading of
-the signed-off build and of the plan's next steps (drawn blocks, the macro, modes). Each finding is entered once
+build, C1 and C2 from a second reading of the plan, R18 to R24 from a reading of
+the signed-off build and of the plan's next steps (drawn blocks, the macro, modes), and
+R25 to R28 and R31 from a reading of the drawn amplifier and trim. Each finding is entered once
 below with its failing case, its severity, the fix (or the reason for none) and the row
 or run of this project that covers it. Rows are those of signoff/bowref.toml and
 signoff/core.toml (the specification's rows come from signoff/bowref.limits.toml).
@@ -233,6 +234,58 @@ the function, medium where it breaks an own row or a margin, low otherwise.
      - medium (for the mode)
      - Later work: raise R2 / Rtap by about 7.5 % in sleep from the same array.
      - The sleep mode is not built.
+   * - R25
+     - The drawn amplifier put Cc's bottom plates on G over the substrate (1.2 pF from G
+       to VSS): a 1 V VDD step in 1 us dipped VREF by 37.5 mV at tt and 52.7 mV at
+       ss_cold.
+     - high
+     - A metal2 plane on VDD under every MIM array, G's and cz's wires over it: G keeps
+       78 fF and cz 20 fF to VSS (Design failures, item 71). The same step then showed a
+       second path that the schematics share: the tap tree's off gates, driven to VDD,
+       and the cascode bias GC lagging VDD (items 77, 78).
+     - line_step (line_step_peak, every corner, extracted; the datasheet's curve beside
+       the schematic's); line_load (line_transient_peak, now at most 12 mV).
+   * - R26
+     - The test buffer's pairs were the kit's native nfet_05v0_nvt, outside the
+       specification's device list.
+     - medium
+     - The buffer is rebuilt on g5v0d10v5 devices: an always-on source follower on each
+       core node, the mux on the followers' outputs into one shared pair (items 63 to
+       70).
+     - tests/test_devices.py (every block in spice/ holds only the specification's
+       devices and drawable resistor widths); tbuf_func (error rows, also over 10
+       samples), tbuf_inject (three charge rows), mux (test_mux).
+   * - R27
+     - READYD rose on a slow edge: at ss_hot_lv, S2, BEN and the trim drivers switched
+       1.1 ns before READYD crossed VDD/2.
+     - medium
+     - READYD comes from a tapered buffer after the Schmitt trigger and drives only the
+       override gates; the recorded miss was mostly the simulator stepping over the
+       edge, which the bench now resolves and checks (items 79 to 81).
+     - logic5_func (logic5_function, and READYD's edge times) at every corner and
+       crossing, `make crossings` (doc/crossings.md).
+   * - R28
+     - Core, amplifier and trim already filled the macro's 0.25 mm2; the amplifier's
+       166 pF of MIM was 0.1 mm2 of its 0.148.
+     - medium
+     - Cc sized as the least that holds 60 deg, 12 dB, line_transient_peak and
+       startup_time at every corner and crossing: 72 units (from 80), CG 12, RZ 53
+       kOhm (item 76). The amplifier's rows sit under its arrays, below the plane, and
+       the arrays hold only the plane and the layers above it, so the macro can put
+       them over other blocks. The amplifier fell from 147,820 to 126,640 um2.
+     - loop (phase_margin_design at least 60 deg, gain_margin at least 12 dB) at every
+       corner and crossing; bowref_amp.area_um2 (signoff/amp.toml); the macro's area
+       row comes with the macro.
+   * - R31
+     - BEN switched the buffer's three tails at once, so keeping the gate charge on SEL
+       changes left 13 to 27 fC (and about 240 fC with sources tied to a rail) on BEN
+       edges.
+     - medium
+     - The followers on the core nodes run whenever the core does, from a 1/50 copy of
+       G under GC; neither SEL nor BEN changes their gate charge. Their current counts
+       in the supply row.
+     - tbuf_inject (all twelve selection changes, BEN edges among them); tbuf_loop
+       (tbuf_off_current, at most 2.5 uA); idd (supply_current).
 
 3. Figures
 ==========

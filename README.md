@@ -23,8 +23,10 @@ LVS, one row on the extracted block, one planted layout fault): the core (the pn
 array and its mirror array; layout/core.py, signoff/core.toml), the error amplifier
 (layout/amp.py, signoff/amp.toml) and the trim ladder with R2 and its tap tree
 (layout/trim.py, signoff/trim.toml). Every bench of the whole reference simulates
-their C-only extractions. The start-up block, the test buffer, the level shifters
-and the 5 V logic are simulated from their schematics.
+their C-only extractions. The amplifier's MIM arrays lie over a VDD plane in metal2,
+with its loads, second stage and bias under them, so that G and cz face VDD and not
+the substrate. The start-up block, the test buffer, the level shifters and the 5 V
+logic are simulated from their schematics.
 
 The test port bowref_tport (rtl/, SystemVerilog on sky130_fd_sc_hd at VDDL) has a
 self-checking Icarus bench and a reset test, and goes through the stock OpenROAD flow
@@ -61,12 +63,13 @@ judged by. The error amplifier's loop is measured at G by double injection
                 TOPA ──────────────── bowref_amp ── G (two-stage Miller; headroom clamps)
        bowref_startup: senses ISU only; limited pull on G and GC; gives RUN
        EN, TRIM[4:0], RUN, C[7:0] ─ bowref_logic5 (READY = RUN & EN & VDDL-good,
-            delay, OVR/SEL forced off until READYD = READY + delay, tap-tree drivers, RSTN_L
-            from READYD)
+            delay and Schmitt trigger, OVR/SEL forced off until READYD = READY + delay,
+            tap-tree drivers on a filtered rail VDDT, RSTN_L from READYD)
        TCK TDI TLAT ─ bowref_tport (VDDL) ─ C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘
-       bowref_tbuf: native input pairs tied for good to VBE, TOPA, TOPB; selection by
-            switches in the tails' sources, shared load and second stage ─ TOUT
-            (1 kOhm + 100 pF, sensed at TSENSE); off: all branches cut, TOUT pulled down
+       bowref_tbuf: source followers tied for good to VBE, TOPA, TOPB, biased from a
+            copy of G whenever the core runs; the mux switches follower outputs into one
+            shared pair and second stage ─ TOUT (1 kOhm + 100 pF, sensed at TSENSE);
+            off: shared stage cut, TOUT pulled down
 
 Blocks are hand-written SPICE subcircuits, one a file, under spice/; the parents
 spice/bowref_ref.spice (all but the start-up) and spice/bowref_analog.spice (all
@@ -167,7 +170,8 @@ Two commands do all the set-up and the work:
     make typical     # the reference simulated at the typical corner (all 32 trim codes)
     .ci/run          # the tests: installs what they use, runs `make test`
 
-`make test` runs the tests of the measurement, model and report scripts (tests/),
+`make test` runs the tests of the measurement, model and report scripts and the
+check that every block holds only the specification's devices (tests/),
 builds the drawn blocks (`make layout`), then `signoff run` on signoff/core.toml,
 signoff/amp.toml, signoff/trim.toml and signoff/bowref.toml. While designing, one bench at one corner:
 `make sim BENCH=noise CORNER=tt` (an unknown bench or corner stops with a message
@@ -211,7 +215,8 @@ the test port's Icarus benches and its flow alone.
   own folder under build/layout, and the pictures' script (png.py).
 - benches/: the decks and command benches; benches/measure.py computes the figures
   that the command benches print.
-- tests/: the tests of the measurement, model, test-port and flow-report scripts, and
+- tests/: the tests of the measurement, model, test-port and flow-report scripts, the
+  device check of spice/ (test_devices.py), and
   their cases (tests/cases/); tests/faults/: the planted faults, each a patch whose
   first lines call it a deliberate test bug.
 - crossings/crossings.toml: the corner crossings (`make crossings`).

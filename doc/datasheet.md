@@ -228,10 +228,14 @@ the emitter below.
 - **Supply steps.** A 0.5 V step of VDD with 100 ns edges moves VREF by 18.6 mV at
   worst (ss_cold), and VREF is back within 1 mV in 26.7 us; the settled shift is under
   0.25 mV. A chip that steps VDD faster than this should filter VREF's load side.
-- **Test buffer.** Its three input pairs are the kit's 5 V native NMOS
-  (nfet_05v0_nvt), the one device outside the g5v0d10v5 family in the macro: at the
-  gate area that holds the buffer error within 5 mV over mismatch, a g5v0d10v5 pair
-  moves over 20 fC into the core node at each selection (Design failures, item 57).
+- **Test buffer.** Each core node drives the gate of its own g5v0d10v5 source
+  follower (NMOS on TOPA and TOPB, PMOS on VBE), which runs from a copy of G whenever
+  the core does, so neither SEL nor BEN changes the charge on a core node's gate; the
+  mux switches only the followers' outputs into one shared pair (Design failures,
+  items 63 to 70). The followers draw about 0.9 uA at tt with the buffer off; it counts
+  in the supply current. The VBE follower's hold capacitor charges slowly after
+  power-up, so the tester selects a node no sooner than 100 us after VREF has
+  settled.
 
 ## 9. Curves
 
@@ -273,13 +277,18 @@ their cascodes beside them, inside guard rings.
 
 The error amplifier's input pair is a common-centroid cross-quad of eight 20/8
 fingers a device over two rows, with dummies at both ends, and its loads are
-interdigitated ABBA. Cc is one array of 80 MIM units of 30 x 30 um (145 pF) with RZ
-and the Widlar resistor beside it, and CG's twelve units (22 pF from G to VDD) sit in
-a row above it. The second stage and bias are apart from the pair, and the two
-headroom clamps sit in their own deep n-wells, each p-well on its source. The
-extraction adds 6.5 pF from G to cz over the MIM array, since Magic's rules count the
-metal4 over metal3 under each top plate (Design failures, item 50); the loop rows are
-judged with it.
+interdigitated ABBA. Cc is one array of 72 MIM units of 30 x 30 um (130 pF), and
+CG's twelve units (22 pF from G to VDD) sit in a row above it. A metal2 plane on VDD
+lies under both arrays, so that the bottom plates of G and cz face VDD and not the
+substrate (G keeps 78 fF and cz 20 fF to VSS in the extraction); the loads, the second
+stage, the bias, the G keeper, the headroom clamps and both resistors sit under the
+arrays, below the plane, routed in metal1 and local interconnect. The input pair stays
+beside them, off the plane, so that T and TOPA take no capacitance from VDD. The two
+headroom clamps sit in their own deep n-wells, each p-well on its source. The arrays'
+footprint holds only the plane and the layers above it, so the macro can place them
+over other blocks. The extraction adds several pF from G to cz over the MIM array,
+since Magic's rules count the metal4 over metal3 under each top plate (Design
+failures, item 50); the loop rows are judged with it.
 
 The trim is one array of 5.73 um res_xhigh_po units in three rows: RLO and R2
 interleaved with end dummies, so that R2 / Rtap tracks, and the ladder in two rows,

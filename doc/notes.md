@@ -431,3 +431,38 @@ development bench is named).
     the least that holds them all (loop at the corners and crossings: 61.4 deg at
     ff_hot_lv, 12.02 dB at ss_cold_hv). The amplifier's area fell from 147,820 to
     126,640 um2, its loads, second stage, bias and resistors now under the arrays.
+77. **A 1 V VDD step in 1 us still moved VREF by 16 to 23 mV with the plane, and as
+    much on the schematics** (line_step, tt, ss_cold, ff_hot: 20.0, 22.7, 16.4 mV
+    extracted; 19.4, 22.8, 15.6 mV schematic). Cause: the trim tree's off gates were
+    driven to VDD, and the step reached XB and T through their gate capacitance; T rose
+    about 50 mV above TOPA on the edge. With the tree's gates on a fixed source (a copy
+    of the schematic, tt) the step gave 1.5 and 1.9 mV. Fix: the trim mux and the tree
+    drivers run from VDDT, VDD through about 4.5 MOhm with 5.4 pF of MIM, so the off
+    gates follow a step in about 25 us. The row is still missed (item 78).
+78. **The falling edge still moves VREF by 5 to 10 mV** (line_step with VDDT: 5.67 mV
+    at tt, 5.80 at ss_cold with only the last driver stage on VDDT; 9.68 at ff_hot).
+    On a falling edge VDDT stays up to 0.73 V above VDD, and the node voltages of one
+    run at tt show the cascode bias GC lagging VDD by 132 mV at I/8. Tried: the cascode
+    bias at I/4 (5.59, 5.22, 9.68 mV; at I/2 and I/4 the schematics give the same, so
+    it was returned to I/8), twice the rail's resistance (5.36 mV at tt), and the trim
+    mux's first NANDs on VDDT too (5.22 mV at tt, 7.35 at ff_hot), which stays.
+    Not fixed: line_step_peak is pending with its attempts (doc/attempts).
+79. **A logic5_function error at ss_hot_lv that was not in the logic** (doc/crossings.md,
+    R27). Cause: ngspice took READYD's whole edge in one step of 1 to 10 ns, since the
+    default charge tolerance barely limits the step on nodes of a few fF, and the
+    crossing times were interpolated inside that step, which inverted their order by
+    1.1 ns. The netlist of 6fe0bd5 reads 0 errors with the edges resolved, with 61 ps
+    of margin on the rise and 28 ps on the fall. Fix: logic5_func resolves each edge
+    with 40 ps breakpoints (pulse sources placed by alterparam) and counts an error
+    when a step near either edge exceeds 30 ps; tightening trtol or chgtol alone still
+    let some runs step over the edge.
+80. **READYD's top 20 % was slow** (netlist of 6fe0bd5 at ss_hot_lv: rise 235 ps, fall
+    424 ps). Cause: the 50 fF CZ hung on READYD through PZ and loaded it above VDDL +
+    |VTP|. Fix: PZ and CZ moved to their own copy, READYZ, and READYD comes from a
+    tapered driver after the Schmitt trigger that drives only the three override
+    gates: rise 40 to 68 ps, fall 41 to 65 ps, margins of 61 ps or more at every corner
+    and crossing.
+81. **Breakpoints set with alter were dropped or merged.** Cause: alter takes about 1000
+    numbers at most and `$&` prints 6 significant digits, so breakpoints 20 to 25 ps
+    apart were rounded to 100 ps. Fix: pulse sources with a fixed count of pulses,
+    placed by alterparam and reset.
