@@ -3,12 +3,12 @@
 #-------------------------------------------------------------------------------
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco tempco_kit noise psrr loop loop_step line_load idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch power_sequence serial_trim tport
+BENCHES := untrim trim tempco tempco_kit noise psrr loop loop_step line_load line_step idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch power_sequence serial_trim tport
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots trim logic5 check-args tempco-mc mismatch-corners crossings tport tport-flow model model-yield
+.PHONY: typical layout layout-png test sim table plots line-step-schematic trim logic5 check-args tempco-mc mismatch-corners crossings tport tport-flow model model-yield
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -44,7 +44,7 @@ check-args:
 sim: check-args layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-REVIEW_ROWS := tempco,phase_margin,gain_margin,loop_step_overshoot,tbuf_phase_margin,tbuf_gain_margin,tbuf_error_vbe_mismatch,tbuf_error_topa_mismatch,tbuf_error_topb_mismatch,trimmed_error,trim_monotonic,trim_step,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,tempco_mismatch_kit,power_sequence,model_agreement,model_stack_ratio
+REVIEW_ROWS := tempco,phase_margin,phase_margin_design,gain_margin,line_step_peak,line_transient_peak,loop_step_overshoot,tbuf_phase_margin,tbuf_gain_margin,tbuf_error_vbe_mismatch,tbuf_error_topa_mismatch,tbuf_error_topb_mismatch,trimmed_error,trim_monotonic,trim_step,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,tempco_mismatch_kit,power_sequence,model_agreement,model_stack_ratio
 RUN_NAME ?= signoff run signoff/bowref.toml
 COMMIT   ?= $(shell git describe --always --dirty)
 
@@ -52,8 +52,14 @@ table:
 	python3 scripts/results_table.py build/signoff/bowref/spec/table.md README.md "$(RUN_NAME)" $(COMMIT)
 	python3 scripts/results_table.py build/signoff/bowref/report.json doc/design_review.rst "$(RUN_NAME)" $(COMMIT) --rows $(REVIEW_ROWS)
 
+LINE_STEP_SCHEMATIC := signoff sim $(CONFIG) line_step --schematic --corner tt,ss_cold,ff_hot --out build/line-step-schematic
+
+# the line step on the schematics, for the datasheet's curve beside the extracted one
+line-step-schematic:
+	$(LINE_STEP_SCHEMATIC) || true
+
 plots:
-	python3 scripts/plots.py build/signoff/bowref/spec --run "$(RUN_NAME), commit $(COMMIT)"
+	python3 scripts/plots.py build/signoff/bowref/spec --schematic build/line-step-schematic/spec --run "$(RUN_NAME), commit $(COMMIT)"
 
 trim:
 	python3 scripts/gen_trim.py

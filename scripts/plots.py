@@ -70,6 +70,8 @@ def main():
     ap = argparse.ArgumentParser(description="doc/plots/*.png from a sign-off run's folders")
     ap.add_argument("spec", nargs="?", default="build/signoff/bowref/spec", help="the run's spec folder")
     ap.add_argument("--run", required=True, help="the run's name, printed on every plot")
+    ap.add_argument("--schematic", required=True,
+                    help="spec folder of the line_step bench run on the schematics (`make line-step-schematic`)")
     args = ap.parse_args()
     spec, run = args.spec, args.run
     out = os.path.join(ROOT, "doc", "plots")
@@ -148,6 +150,26 @@ def main():
     ax2.set_ylabel("VDD (V)", fontsize=7)
     ax2.set_xlabel("time (us)", fontsize=7)
     finish(fig, [ax1, ax2], os.path.join(out, "line_load.png"))
+
+    # line step, extracted beside schematic
+    fig, (ax1, ax2) = figure("VREF over a 1 V VDD step in 1 us, up and back (line_step bench), "
+                             "extracted (solid) and schematic (dashed)", run, rows=2)
+    for c in CORNERS:
+        line = None
+        for folder, style in ((spec, "-"), (args.schematic, "--")):
+            t, v, d = columns(os.path.join(folder, "line_step", c, "line_step_curve.txt"), 0, 1, 3)
+            base = next(x for tt, x in zip(t, v) if tt >= 290e-6)
+            kw = {"color": line.get_color()} if line else {}
+            drawn, = ax1.plot([x * 1e6 for x in t], [(x - base) * 1e3 for x in v], ls=style, lw=0.8,
+                              label=f"{c} {'extracted' if style == '-' else 'schematic'}", **kw)
+            line = line or drawn
+        ax2.plot([x * 1e6 for x in t], d, lw=0.8, color=line.get_color(), label=f"{c} VDD")
+    for ax in (ax1, ax2):
+        ax.set_xlim(280, 700)
+    ax1.set_ylabel("VREF - VREF(290 us) (mV)", fontsize=7)
+    ax2.set_ylabel("VDD (V)", fontsize=7)
+    ax2.set_xlabel("time (us)", fontsize=7)
+    finish(fig, [ax1, ax2], os.path.join(out, "line_step.png"))
 
     # model against transistors
     fig, (ax,) = figure("Model minus transistors, trimmed VREF (model bench)", run)

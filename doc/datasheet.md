@@ -254,6 +254,8 @@ run named in section 1.
 
 ![VREF after VDD steps both ways and a 100 nA load step](plots/line_load.png)
 
+![VREF over a 1 V VDD step in 1 us, extracted beside schematic](plots/line_step.png)
+
 ![Model minus transistors, trimmed VREF against temperature](plots/model_agreement.png)
 
 ## 10. Layout

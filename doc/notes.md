@@ -437,15 +437,18 @@ development bench is named).
     driven to VDD, and the step reached XB and T through their gate capacitance; T rose
     about 50 mV above TOPA on the edge. With the tree's gates on a fixed source (a copy
     of the schematic, tt) the step gave 1.5 and 1.9 mV. Fix: the trim mux and the tree
-    drivers run from VDDT, VDD through about 4.5 MOhm with 5.4 pF of MIM, so the off
-    gates follow a step in about 25 us. The row is still missed (item 78).
-78. **The falling edge still moves VREF by 5 to 10 mV** (line_step with VDDT: 5.67 mV
-    at tt, 5.80 at ss_cold with only the last driver stage on VDDT; 9.68 at ff_hot).
-    On a falling edge VDDT stays up to 0.73 V above VDD, and the node voltages of one
-    run at tt show the cascode bias GC lagging VDD by 132 mV at I/8. Tried: the cascode
-    bias at I/4 (5.59, 5.22, 9.68 mV; at I/2 and I/4 the schematics give the same, so
-    it was returned to I/8), twice the rail's resistance (5.36 mV at tt), and the trim
-    mux's first NANDs on VDDT too (5.22 mV at tt, 7.35 at ff_hot), which stays.
+    drivers run from VDDT, VDD through 0.9 MOhm with 5.4 pF of MIM, so the off gates
+    follow a step in about 5 us: 7.7, 6.7 and 10.1 mV (tt, ss_cold, ff_hot). The row is
+    still missed (item 78).
+78. **A longer rail filter settled too slowly, and the falling edge stays large.** With
+    4.5 MOhm (25 us) the step gave 5.2 to 5.8 mV at tt and ss_cold and 7.4 at ff_hot,
+    but the trim settled so slowly after power-up that test_mux read 480 uV at ss_cold
+    (VREF still moving when the mux bench starts at 150 us) and the trimmed error at
+    ss_cold moved by one code; 0.9 MOhm keeps test_mux at 8 uV and the trim rows as
+    they were. On a falling edge VDDT stays up to 0.7 V above VDD, and the node voltages
+    of one run at tt show the cascode bias GC lagging VDD by 132 mV at I/8. Also tried:
+    the cascode bias at I/4 (5.59, 5.22, 9.68 mV; at I/2 and I/4 the schematics give the
+    same, so it was returned to I/8) and twice the rail's resistance (5.36 mV at tt).
     Not fixed: line_step_peak is pending with its attempts (doc/attempts).
 79. **A logic5_function error at ss_hot_lv that was not in the logic** (doc/crossings.md,
     R27). Cause: ngspice took READYD's whole edge in one step of 1 to 10 ns, since the
