@@ -240,9 +240,12 @@ the function, medium where it breaks an own row or a margin, low otherwise.
        ss_cold.
      - high
      - A metal2 plane on VDD under every MIM array, G's and cz's wires over it: G keeps
-       78 fF and cz 20 fF to VSS (Design failures, item 71). The same step then showed a
-       second path that the schematics share: the tap tree's off gates, driven to VDD,
-       and the cascode bias GC lagging VDD (items 77, 78).
+       78 fF and cz 20 fF to VSS (Design failures, item 71), and the drawn step now
+       equals the schematic's. The step still moves VREF by 16 to 23 mV through a second
+       path that the schematics share, the tap tree's off gates driven to VDD; a filtered
+       rail for the tree's drivers was tried and removed, since it let the tree see a
+       wrong code at power-up (items 77, 78). Not met: line_step_peak is pending with
+       four recorded attempts.
      - line_step (line_step_peak, every corner, extracted; the datasheet's curve beside
        the schematic's); line_load (line_transient_peak, now at most 12 mV).
    * - R26

@@ -20,9 +20,9 @@ WN, WP, LL = 1.0, 2.0, 0.5
 def inv(name, a, y, why=None, wn=WN, wp=WP, vdd="VDD", ll=LL):
     p("P" + name, y, a, vdd, vdd, wp, ll, why)
     n("N" + name, y, a, "VSS", "VSS", wn, ll)
-def nand2(name, a, b, y, why=None, wn=WN, wp=WP, vdd="VDD"):
-    p("P%sa" % name, y, a, vdd, vdd, wp, LL, why)
-    p("P%sb" % name, y, b, vdd, vdd, wp, LL)
+def nand2(name, a, b, y, why=None, wn=WN, wp=WP):
+    p("P%sa" % name, y, a, "VDD", "VDD", wp, LL, why)
+    p("P%sb" % name, y, b, "VDD", "VDD", wp, LL)
     n("N%sa" % name, y, a, "%s_x" % name, "VSS", wn, LL)
     n("N%sb" % name, "%s_x" % name, b, "VSS", "VSS", wn, LL)
 def and2(name, a, b, yb, y):
@@ -95,18 +95,12 @@ and2("S1", "C6", "READYD", "SEL1B", "SEL1")
 and2("S0", "C5", "READYD", "SEL0B", "SEL0")
 c("")
 rule("trim mux, Tk = OVR ? Ck : TRIMk")
-c("* The trim mux runs from VDDT, VDD through about 0.9 MOhm with 5.4 pF. Off")
-c("* gates on VDD would carry a fast VDD step into XB and T through the tree's gate")
-c("* capacitance; on VDDT they follow it in about 5 us, which the loop tracks.")
 for k in range(5):
     ck = "C%d" % k
-    nand2("MA%d" % k, ck, "OVR", "ma%d" % k, None, WN, WP, "VDDT")
-    nand2("MB%d" % k, "TRIM%d" % k, "OVRB", "mb%d" % k, None, WN, WP, "VDDT")
-    nand2("MT%d" % k, "ma%d" % k, "mb%d" % k, "T%d" % k, "2x for 1 pF of tree gates" if k == 0 else None, 2.0, 4.0, "VDDT")
-    inv("TB%d" % k, "T%d" % k, "TB%d" % k, None, 2.0, 4.0, "VDDT")
-c("XRT VDD VDDT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=130")
-for k in range(3):
-    c("XCT%d VDDT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" % k)
+    nand2("MA%d" % k, ck, "OVR", "ma%d" % k)
+    nand2("MB%d" % k, "TRIM%d" % k, "OVRB", "mb%d" % k)
+    nand2("MT%d" % k, "ma%d" % k, "mb%d" % k, "T%d" % k, "2x for 1 pF of tree gates" if k == 0 else None, 2.0, 4.0)
+    inv("TB%d" % k, "T%d" % k, "TB%d" % k, None, 2.0, 4.0)
 c("")
 rule("test-mux select")
 for k, (a, b) in enumerate((("SEL1B", "SEL0"), ("SEL1", "SEL0B"), ("SEL1", "SEL0"))):

@@ -64,7 +64,7 @@ judged by. The error amplifier's loop is measured at G by double injection
        bowref_startup: senses ISU only; limited pull on G and GC; gives RUN
        EN, TRIM[4:0], RUN, C[7:0] ─ bowref_logic5 (READY = RUN & EN & VDDL-good,
             delay and Schmitt trigger, OVR/SEL forced off until READYD = READY + delay,
-            tap-tree drivers on a filtered rail VDDT, RSTN_L from READYD)
+            tap-tree drivers, RSTN_L from READYD)
        TCK TDI TLAT ─ bowref_tport (VDDL) ─ C[7:0] (1.8 V) ─ 8 x bowref_ls ─┘
        bowref_tbuf: source followers tied for good to VBE, TOPA, TOPB, biased from a
             copy of G whenever the core runs; the mux switches follower outputs into one
@@ -180,7 +180,8 @@ naming the valid ones). Longer runs, outside CI, record their results in doc/:
 procedure), `make tempco-mc` (the trimmed tempco over 50 mismatch samples at tt),
 `make mismatch-corners` (the untrimmed error and the trimmed tempco over mismatch at
 ss_cold and ff_hot) and `make crossings` (each block's short benches at the corner
-crossings). `make model CORNER=tt`, `make tport` and `make tport-flow` run the model,
+crossings). `make line-step-schematic` runs the line-step bench on the schematics,
+for the datasheet's curve beside the extracted one (`make plots`). `make model CORNER=tt`, `make tport` and `make tport-flow` run the model,
 the test port's Icarus benches and its flow alone.
 
 ## Tools the project needs

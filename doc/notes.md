@@ -431,25 +431,25 @@ development bench is named).
     the least that holds them all (loop at the corners and crossings: 61.4 deg at
     ff_hot_lv, 12.02 dB at ss_cold_hv). The amplifier's area fell from 147,820 to
     126,640 um2, its loads, second stage, bias and resistors now under the arrays.
-77. **A 1 V VDD step in 1 us still moved VREF by 16 to 23 mV with the plane, and as
+77. **A 1 V VDD step in 1 us still moves VREF by 16 to 23 mV with the plane, and as
     much on the schematics** (line_step, tt, ss_cold, ff_hot: 20.0, 22.7, 16.4 mV
-    extracted; 19.4, 22.8, 15.6 mV schematic). Cause: the trim tree's off gates were
-    driven to VDD, and the step reached XB and T through their gate capacitance; T rose
+    extracted; 19.4, 22.8, 15.6 mV schematic). Cause: the trim tree's off gates are
+    driven to VDD, and the step reaches XB and T through their gate capacitance; T rises
     about 50 mV above TOPA on the edge. With the tree's gates on a fixed source (a copy
-    of the schematic, tt) the step gave 1.5 and 1.9 mV. Fix: the trim mux and the tree
-    drivers run from VDDT, VDD through 0.9 MOhm with 5.4 pF of MIM, so the off gates
-    follow a step in about 5 us: 7.7, 6.7 and 10.1 mV (tt, ss_cold, ff_hot). The row is
-    still missed (item 78).
-78. **A longer rail filter settled too slowly, and the falling edge stays large.** With
-    4.5 MOhm (25 us) the step gave 5.2 to 5.8 mV at tt and ss_cold and 7.4 at ff_hot,
-    but the trim settled so slowly after power-up that test_mux read 480 uV at ss_cold
-    (VREF still moving when the mux bench starts at 150 us) and the trimmed error at
-    ss_cold moved by one code; 0.9 MOhm keeps test_mux at 8 uV and the trim rows as
-    they were. On a falling edge VDDT stays up to 0.7 V above VDD, and the node voltages
-    of one run at tt show the cascode bias GC lagging VDD by 132 mV at I/8. Also tried:
-    the cascode bias at I/4 (5.59, 5.22, 9.68 mV; at I/2 and I/4 the schematics give the
-    same, so it was returned to I/8) and twice the rail's resistance (5.36 mV at tt).
-    Not fixed: line_step_peak is pending with its attempts (doc/attempts).
+    of the schematic, tt) the step gave 1.5 and 1.9 mV. Tried: the trim mux and the tree
+    drivers on VDDT, VDD through a resistor with 5.4 pF of MIM (item 78). Not fixed:
+    line_step_peak is pending with its attempts (doc/attempts).
+78. **A filtered rail for the tree drivers trades the line step against the trim's
+    power-up.** With 4.5 MOhm (25 us) the step gave 5.2 to 5.8 mV at tt and ss_cold and
+    7.4 at ff_hot, but the trim settled so slowly after power-up that test_mux read 480
+    uV at ss_cold and the trimmed error at ss_cold moved by one code. With 0.9 MOhm (5
+    us) the step gave 7.7, 6.7 and 10.1 mV and test_mux held, but powerup_forced read 4
+    at ss_cold (the clean-clone CI run of c4ba487): at the end of the supply ramp VDDT
+    lagged VDD by about 2 V, so the tree saw a wrong code before READYD. The rail was
+    removed. Also tried on the way: the cascode bias at I/4 (GC lagged VDD by 132 mV at
+    I/8; I/2 and I/4 give the same step on the schematics, so it stays at I/8) and twice
+    the rail's resistance (5.36 mV at tt). A rail clamped to VDD at power-up, or an off
+    level for the tree that does not follow VDD, is the next step.
 79. **A logic5_function error at ss_hot_lv that was not in the logic** (doc/crossings.md,
     R27). Cause: ngspice took READYD's whole edge in one step of 1 to 10 ns, since the
     default charge tolerance barely limits the step on nodes of a few fF, and the
@@ -469,3 +469,10 @@ development bench is named).
     numbers at most and `$&` prints 6 significant digits, so breakpoints 20 to 25 ps
     apart were rounded to 100 ps. Fix: pulse sources with a fixed count of pulses,
     placed by alterparam and reset.
+82. **The model's core bench failed an operating point at tt and ss_cold** (clean-clone
+    CI run of c4ba487: "out of range for ^" in R2's body, after a singular matrix at a
+    pnp emitter), once the core's bias copies were cut (item 62). Cause: the bench's own
+    ladder, R2 and RD took the kit's behavioural resistor body, which ngspice runs badly
+    (items 6 and 7); the operating point had converged before by luck. Fix: those
+    resistors take the linear body, as in every bench of the whole reference; the core
+    bench's figures are set by its bias currents, not by these resistors' tc.
