@@ -152,12 +152,14 @@ def main():
     finish(fig, [ax1, ax2], os.path.join(out, "line_load.png"))
 
     # line step, extracted beside schematic
-    fig, (ax1, ax2) = figure("VREF over a 1 V VDD step in 1 us, up and back (line_step bench), "
-                             "extracted (solid) and schematic (dashed)", run, rows=2)
+    fig, (ax1, ax2) = figure("1 V VDD step in 1 us (line_step), extracted solid, schematic dashed",
+                             run, rows=2)
     for c in CORNERS:
         line = None
         for folder, style in ((spec, "-"), (args.schematic, "--")):
-            t, v, d = columns(os.path.join(folder, "line_step", c, "line_step_curve.txt"), 0, 1, 3)
+            rows = [r for r in zip(*columns(os.path.join(folder, "line_step", c, "line_step_curve.txt"), 0, 1, 3))
+                    if r[0] >= 280e-6]
+            t, v, d = zip(*rows)
             base = next(x for tt, x in zip(t, v) if tt >= 290e-6)
             kw = {"color": line.get_color()} if line else {}
             drawn, = ax1.plot([x * 1e6 for x in t], [(x - base) * 1e3 for x in v], ls=style, lw=0.8,

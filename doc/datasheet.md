@@ -21,10 +21,12 @@ reference with the C-only extractions of the three drawn blocks (core, error amp
 trim ladder) and the other blocks' schematics ("extracted"), a block alone from its
 schematic ("schematic"), the model of section 7 ("model"), the test port's RTL in
 Icarus ("RTL"), or the test port after the stock OpenROAD flow ("routed"). Unless a
-figure says otherwise it comes from one run, `signoff run signoff/bowref.toml` on
-commit dba617b (the sign-off took 1225 s on 8 cores), with the drawn blocks signed off
-alone by signoff/core.toml, amp.toml and trim.toml. README.md's results table holds
-every row of that run. "Worst" is over the corners tt (5.0 V, 27 C), ss_cold (4.5 V,
+figure says otherwise it comes from one run, `signoff run signoff/bowref.toml` in the
+clean-clone `.ci/run` of commit 371bc10 (the sign-off took 1154 s on 8 cores), with
+the drawn blocks signed off alone by signoff/core.toml, amp.toml and trim.toml.
+README.md's results table holds every row of that run. Sections 5 to 7 keep the
+mismatch, model-yield and trim records of commit dba617b (doc/model_yield.md,
+doc/tempco_mismatch.md, doc/mismatch_corners.md), which were not re-run for this build. "Worst" is over the corners tt (5.0 V, 27 C), ss_cold (4.5 V,
 -40 C, resistors and capacitors high) and ff_hot (5.5 V, 125 C, resistors and
 capacitors low).
 
@@ -73,38 +75,47 @@ corner's process and supply at 27 C.
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| VREF error at 27 C after trim | +-3 mV | -1.43 mV | ss_cold | extracted |
-| untrimmed error, code 16, 27 C | +-45 mV | -1.43 mV | ss_cold | extracted |
-| untrimmed error, sigma of 50 mismatch samples | 11.25 mV | 2.48 mV | tt | extracted |
-| tempco after trim, -40 to 125 C (box) | 50 ppm/C | 7.69 ppm/C | ss_cold | extracted |
-| tempco after trim, 10 mismatch samples, the kit's pnp draw | 50 ppm/C | 13.7 ppm/C | tt | extracted |
-| output noise, 10 Hz to 10 kHz | 25 uVrms | 16.00 uVrms | ss_cold | extracted |
-| PSRR at 1 kHz | 55 dB min | 61.7 dB | ss_cold | extracted |
-| loop phase margin at G, 100 pF on VREF | 55 deg min | 63.5 deg | ff_hot | extracted |
-| loop gain margin at G | 10 dB min | 12.3 dB | ff_hot | extracted |
-| loop overshoot, 1 mV step on INP | 13 % | 6.9 % | ff_hot | extracted |
-| test buffer phase margin, 1 kOhm + 100 pF | 45 deg min | 60.0 deg | ff_hot | extracted |
-| test buffer gain margin | 10 dB min | 48.2 dB | ff_hot | extracted |
-| supply current, test mode off | 120 uA (tt) | 115.9 uA | tt | extracted |
-| supply current at every corner | 250 uA | 229.3 uA | ff_hot | extracted |
-| start-up from a 10 us ramp, VREF within 1% | 50 us | 39.4 us | ss_cold, 125 C | extracted |
-| start-up block current after settling | 1 uA | 0.017 uA | ff_hot, 125 C | extracted |
+| VREF error at 27 C after trim | +-3 mV | -1.44 mV | ss_cold | extracted |
+| untrimmed error, code 16, 27 C | +-45 mV | -1.44 mV | ss_cold | extracted |
+| untrimmed error, sigma of 50 mismatch samples | 11.25 mV | 2.80 mV | tt | extracted |
+| tempco after trim, -40 to 125 C (box) | 50 ppm/C | 7.74 ppm/C | ss_cold | extracted |
+| tempco after trim, 10 mismatch samples, the kit's pnp draw | 50 ppm/C | 22.1 ppm/C | tt | extracted |
+| output noise, 10 Hz to 10 kHz | 25 uVrms | 15.90 uVrms | ss_cold | extracted |
+| PSRR at 1 kHz | 55 dB min | 61.9 dB | ss_cold | extracted |
+| loop phase margin at G, 100 pF on VREF | 55 deg min (design 60) | 62.4 deg | ff_hot | extracted |
+| loop gain margin at G | 12 dB min | 12.21 dB | ss_cold | extracted |
+| loop overshoot, 1 mV step on INP | 13 % | 9.5 % | ff_hot | extracted |
+| test buffer phase margin, 1 kOhm + 100 pF | 45 deg min | 55.6 deg | ff_hot | extracted |
+| test buffer gain margin | 10 dB min | 36.7 dB | ff_hot | extracted |
+| supply current, test mode off | 120 uA (tt) | 110.2 uA | tt | extracted |
+| supply current at every corner | 250 uA | 217.9 uA | ff_hot | extracted |
+| start-up from a 10 us ramp, VREF within 1% | 50 us | 39.4 us | ss_cold | extracted |
+| start-up block current after settling | 1 uA | 0.017 uA | ff_hot | extracted |
 | current without the start-up block | 1 uA | 0.76 uA | ff_hot | extracted |
-| highest VREF, ramps of 10 us to 10 ms and brown-outs | 1.3 V | 1.206 V | ff_hot | extracted |
-| restart after a 2 us EN-low pulse | 50 us | 29.2 us | ss_cold | extracted |
-| trim step, smallest and largest | 1.5 to 4.5 mV | 3.45, 3.52 mV | ss_cold, ff_hot | extracted |
-| trim span below and above code 16 | 48, 45 mV min | 55.8, 52.0 mV | ss_cold | extracted |
-| VREF movement while the test mux switches | 100 uV | 11 uV | ff_hot | extracted |
-| test buffer error (VBE, TOPA, TOPB), nominal | +-5 mV | 0.79, 0.23, 0.29 mV | ff_hot | schematic |
-| test buffer error over 10 mismatch samples (VBE, TOPA, TOPB) | +-5 mV | 1.83, 1.85, 2.68 mV | tt | schematic |
-| line transient, 0.5 V VDD step with 100 ns edges, peak | 20 mV | 18.6 mV | ss_cold | extracted |
-| line transient, back within 1 mV | 50 us | 26.7 us | ss_cold | extracted |
-| DC output resistance (100 nA load step) | 60 kOhm | 45.1 kOhm | ss_cold | extracted |
+| highest VREF, ramps of 10 us to 10 ms and brown-outs | 1.3 V | 1.209 V | ff_hot | extracted |
+| restart after a 2 us EN-low pulse | 50 us | 29.6 us | ss_cold | extracted |
+| trim step, smallest | 1.5 mV min | 3.45 mV | ss_cold | extracted |
+| trim step, largest | 4.5 mV | 3.53 mV | ff_hot | extracted |
+| trim span below code 16 | 48 mV min | 55.8 mV | ss_cold | extracted |
+| trim span above code 16 | 45 mV min | 52.0 mV | ss_cold | extracted |
+| VREF movement while the test mux switches | 100 uV | 8 uV | tt | extracted |
+| test buffer error, VBE, nominal | +-5 mV | 0.57 mV | ff_hot | schematic |
+| test buffer error, TOPA, nominal | +-5 mV | 0.60 mV | ff_hot | schematic |
+| test buffer error, TOPB, nominal | +-5 mV | 0.67 mV | ff_hot | schematic |
+| test buffer error over 10 mismatch samples, VBE | +-5 mV | 2.69 mV | tt | schematic |
+| test buffer error over 10 mismatch samples, TOPA | +-5 mV | 2.66 mV | tt | schematic |
+| test buffer error over 10 mismatch samples, TOPB | +-5 mV | 3.58 mV | tt | schematic |
+| charge into a core node by a selection or BEN event | 20 fC | 11.0 fC | ff_hot | schematic |
+| test buffer current with SEL = 00 (followers on) | 2.5 uA | 1.71 uA | ff_hot | extracted |
+| line step, 1 V VDD step in 1 us, peak (not met) | 5 mV | 22.7 mV | ss_cold | extracted |
+| line transient, 0.5 V VDD step with 100 ns edges, peak | 12 mV | 11.3 mV | ss_cold | extracted |
+| line transient, back within 1 mV | 50 us | 18.5 us | ss_cold | extracted |
+| DC output resistance (100 nA load step) | 60 kOhm | 45060 Ohm | ss_cold | extracted |
 | load step, within 1 % of the shift | 50 us | 20.8 us | ss_cold | extracted |
-| error amplifier offset, sigma of 30 mismatch samples | 0.9 mV | 0.48 mV | tt | extracted amplifier |
-| power-sequence errors on the macro | 0 | 0 | every corner | extracted, RTL |
+| error amplifier offset, sigma of 30 mismatch samples | 0.9 mV | 0.35 mV | tt, | extracted amplifier |
+| power-sequence errors on the macro | 0 | 0 | tt | extracted, RTL |
 | serial trim, VREF step a code through the port | 1.5 to 4.5 mV | 3.49 mV | tt | extracted, RTL |
-| model against transistors, trimmed VREF | 2 mV | 0.30 mV | ff_hot | model, extracted |
+| model against transistors, trimmed VREF | 2 mV | 0.60 mV | ss_cold | model, extracted |
 | test-port bench failures, unknown outputs after reset | 0, 0 | 0, 0 | one run | RTL |
 | test-port routing violations | 0 | 0 | one run | routed |
 | test-port slack, setup and hold, slow corner | 0 ns min | 30.03, 0.59 ns | ss, -40 C, 1.60 V | routed |
@@ -112,23 +123,25 @@ corner's process and supply at 27 C.
 
 The loop is measured at G, the one node that every path of the loop passes, by a
 voltage and a current injection combined by Middlebrook's formula. Its crossover is
-85, 69 and 98 kHz (tt, ss_cold, ff_hot). The line and load figures are the
+101, 89 and 109 kHz (tt, ss_cold, ff_hot). The line and load figures are the
 datasheet's own maxima. The curves of section 9 show them at the three corners.
 
-Three stretch figures are missed and two rows of the project are open, both out of
-reach with their recorded attempts. The noise is 16.00 uVrms at ss_cold against the
-stretch 15. The trimmed tempco over mismatch with the reference card's XTI spread is
-section 5's. The start-up pull lets go at 0.93 of the final ISU current at ss_cold
-against the plan's 0.5, after the current has peaked (section 8). The open rows stand
-in signoff/pending.
+Three stretch figures are missed and three rows of the project are open. The noise is
+15.90 uVrms at ss_cold against the stretch 15. The trimmed tempco over mismatch with the
+reference card's XTI spread is section 5's, out of reach with its recorded attempts. The
+start-up pull lets go at 0.79 of the final ISU current at ss_cold against the plan's
+0.5, after the current has peaked (section 8), also out of reach. A 1 V VDD step in 1 us
+moves VREF by up to 22.7 mV (ss_cold) against the 5 mV budget, as much on the schematics
+as on the extraction: the trim tree's off gates follow VDD (section 8). The open rows
+stand in signoff/pending.
 
 ## 5. VREF error before and after trim
 
-Untrimmed, VREF is within 1.5 mV of 1.200 V at every corner (-1.26 mV at tt, -1.43 at
-ss_cold, -0.88 at ff_hot), and 50 fixed-seed mismatch samples at tt give a sigma of
-2.48 mV, so the corner shift plus four sigma stays inside -11.3 to +9.0 mV of the
+Untrimmed, VREF is within 1.5 mV of 1.200 V at every corner (-1.26 mV at tt, -1.44 at
+ss_cold, -0.87 at ff_hot), and 50 fixed-seed mismatch samples at tt give a sigma of
+2.80 mV, so the corner shift plus four sigma stays inside -12.7 to +10.4 mV of the
 +-45 mV that the trim span covers. After the trim at 27 C the error is the
-remainder of one step, -1.43 mV at worst.
+remainder of one step, -1.44 mV at worst.
 
 The model's Monte Carlo (doc/model_yield.md, 10,000 draws a corner, `make
 model-yield`) gives the population below. It draws the block benches' mismatch
@@ -223,11 +236,14 @@ the emitter below.
   is held in reset and its overrides are forced off.
 - **Start-up release.** While the start-up pull holds G down on the supply ramp, the core
   current rises from 20% to 110% of its final value in 0.5 us, faster than the
-  detector's 0.8 us lag, so the pull lets go after the peak (0.93 of the final current
-  at ss_cold, 0.43 at ff_hot). VREF does not overshoot (1.212 V at worst).
-- **Supply steps.** A 0.5 V step of VDD with 100 ns edges moves VREF by 18.6 mV at
-  worst (ss_cold), and VREF is back within 1 mV in 26.7 us; the settled shift is under
-  0.25 mV. A chip that steps VDD faster than this should filter VREF's load side.
+  detector's 0.8 us lag, so the pull lets go after the peak (0.79 of the final current
+  at ss_cold, 0.45 at ff_hot). VREF does not overshoot (1.214 V at worst).
+- **Supply steps.** A 0.5 V step of VDD with 100 ns edges moves VREF by 11.3 mV at
+  worst (ss_cold), and VREF is back within 1 mV in 18.5 us; the settled shift is under
+  0.3 mV. A 1 V step in 1 us moves it by 16.4 to 22.7 mV (line_step), against a budget
+  of 5 mV that is not met: the trim tree's off gates are driven to VDD and carry the
+  step into the ladder tap. A chip whose VDD steps this fast should filter VDD or
+  VREF's load side.
 - **Test buffer.** Each core node drives the gate of its own g5v0d10v5 source
   follower (NMOS on TOPA and TOPB, PMOS on VBE), which runs from a copy of G whenever
   the core does, so neither SEL nor BEN changes the charge on a core node's gate; the
@@ -268,7 +284,7 @@ simulates their C-only extractions. Their sizes are given below.
 | Block | Script | Size | Signed off by, own row |
 |---|---|---|---|
 | bowref_core | layout/core.py | 379.7 x 144.5 um (0.055 mm2) | signoff/core.toml, core_dvbe |
-| bowref_amp | layout/amp.py | 686.6 x 215.3 um (0.148 mm2) | signoff/amp.toml, amp_dc_gain |
+| bowref_amp | layout/amp.py | 505.8 x 250.4 um (0.127 mm2) | signoff/amp.toml, amp_dc_gain |
 | bowref_trim | layout/trim.py | 259.5 x 182.7 um (0.047 mm2) | signoff/trim.toml, ladder_step_min |
 
 The core's pnp_05v5_W3p40L3p40 units sit in a common-centroid array on a 15 by 9
