@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# measure.py  figures of the trim, tempco, zero-slope and noise logs
+# measure.py  figures of the trim, tempco, zero-slope, noise and start-up logs
 #-------------------------------------------------------------------------------
 import math
 import os
@@ -271,4 +271,84 @@ def sample_summary(samples, limit):
         "worst": samples[worst],
         "worst_sample": worst,
         "over": sum(1 for x in values if x > limit),
+    }
+
+
+#---- start-up from a supply ramp ----------------------------------------------
+
+ZERO_STATE_SHARE = 0.01
+SETTLE_FROM_S = 1e-3
+
+
+def read_waveform(lines, count):
+    """(time, [vector, ...]) of an ngspice wrdata file of count vectors, each line
+    'time v1 time v2 ...', every time column equal and times rising."""
+    time, vectors = [], [[] for _ in range(count)]
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"garbled waveform line: '{line.strip()}'")
+        x = [number(w, f"'{line.strip()}'") for w in words]
+        if any(x[2 * i] != x[0] for i in range(count)):
+            raise MeasureError(f"time columns differ: '{line.strip()}'")
+        if time and x[0] < time[-1]:
+            raise MeasureError(f"time falls at '{line.strip()}'")
+        time.append(x[0])
+        for i in range(count):
+            vectors[i].append(x[2 * i + 1])
+    if len(time) < 2:
+        raise MeasureError("waveform has fewer than two points")
+    return time, vectors
+
+
+def first_crossing(time, values, level):
+    """Time at which values first reach level (interpolated), or None."""
+    if values[0] >= level:
+        return time[0]
+    for i in range(1, len(time)):
+        if values[i - 1] < level <= values[i]:
+            f = (level - values[i - 1]) / (values[i] - values[i - 1])
+            return time[i - 1] + f * (time[i] - time[i - 1])
+    return None
+
+
+def at_time(time, values, t):
+    for i in range(1, len(time)):
+        if time[i] >= t:
+            if time[i] == time[i - 1]:
+                return values[i]
+            f = (t - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + f * (values[i] - values[i - 1])
+    raise MeasureError(f"time {t} is past the run's end")
+
+
+def ramp_start(time, vdd, pull, isu, vref, ramp_end, vref_run, isu_run):
+    """Start-up figures of one supply ramp (or a steady supply, ramp_end 0).
+
+    pull_share: the pull gate's voltage as a share of VDD at the moment ISU first
+    reaches 1 % of its running value (the core leaving the zero-current state), or at
+    the run's end if it never does. settle_pct: largest |VREF - vref_run| / vref_run,
+    in %, from 1 ms after the ramp to the run's end. leave_vdd: VDD at that moment,
+    or None."""
+    if not (vref_run > 0 and isu_run > 0):
+        raise MeasureError(f"running values VREF {vref_run} V, ISU {isu_run} A are not positive")
+    if not len(time) == len(vdd) == len(pull) == len(isu) == len(vref):
+        raise MeasureError("vectors of unequal length")
+    leave = first_crossing(time, isu, ZERO_STATE_SHARE * isu_run)
+    t = leave if leave is not None else time[-1]
+    supply = at_time(time, vdd, t)
+    if supply <= 0.5:
+        raise MeasureError(f"VDD is {supply:.3g} V when the core leaves the zero-current state")
+    pull_share = at_time(time, pull, t) / supply
+    start = ramp_end + SETTLE_FROM_S
+    window = [v for x, v in zip(time, vref) if x >= start]
+    if time[-1] < start or not window:
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before {start:.4g} s")
+    settle_pct = max(abs(v - vref_run) for v in window) / vref_run * 100
+    return {
+        "pull_share": pull_share,
+        "settle_pct": settle_pct,
+        "leave_vdd": supply if leave is not None else None,
     }

@@ -358,5 +358,97 @@ class SampleLogs(unittest.TestCase):
                 measure.read_sample_logs(logs, "untrimmed_error_mv")
 
 
+#---- start-up from a supply ramp -----------------------------------------------
+
+class RampStart(unittest.TestCase):
+
+    RAMP_END = 0.01
+
+    def figures(self, lines, vref_run=1.2, isu_run=1e-7, ramp_end=RAMP_END):
+        time, (vdd, pull, isu, vref) = measure.read_waveform(lines, 4)
+        return measure.ramp_start(time, vdd, pull, isu, vref, ramp_end, vref_run, isu_run)
+
+    @staticmethod
+    def edit(lines, time, column, value):
+        """The case with one value changed (column 1 VDD, 2 pull, 3 ISU, 4 VREF)."""
+        out = []
+        for line in lines:
+            words = line.split()
+            if float(words[0]) == time:
+                words[2 * column - 1] = repr(value)
+            out.append(" ".join(words))
+        return out
+
+    def test_known_case(self):
+        # ISU passes 1 nA at 6.01 ms: VDD 2.7045 V, pull 0.8 VDD; VREF 1.206 V at
+        # 11.5 ms is 0.5 % over its running value
+        f = self.figures(case("ramp_wave.txt"))
+        self.assertAlmostEqual(f["pull_share"], 0.8, places=9)
+        self.assertAlmostEqual(f["leave_vdd"], 2.7045, places=9)
+        self.assertAlmostEqual(f["settle_pct"], 0.5, places=9)
+
+    def test_largest_error_in_either_order(self):
+        # 1.0 % under the running value beats 0.5 % over it, before or after it
+        lines = case("ramp_wave.txt")
+        later = self.edit(lines, 0.012, 4, 1.188)
+        earlier = self.edit(self.edit(lines, 0.0115, 4, 1.188), 0.012, 4, 1.206)
+        for name, edited in (("later", later), ("earlier", earlier)):
+            with self.subTest(name):
+                self.assertAlmostEqual(self.figures(edited)["settle_pct"], 1.0, places=9)
+
+    def test_error_before_the_window_is_not_counted(self):
+        lines = self.edit(case("ramp_wave.txt"), 0.01, 4, 0.6)
+        self.assertAlmostEqual(self.figures(lines)["settle_pct"], 0.5, places=9)
+
+    def test_pull_off_when_the_core_leaves(self):
+        lines = case("ramp_wave.txt")
+        for t in (0.005, 0.006, 0.007, 0.01, 0.011, 0.0115, 0.012):
+            lines = self.edit(lines, t, 2, 0.0)
+        self.assertEqual(self.figures(lines)["pull_share"], 0.0)
+
+    def test_threshold_follows_the_running_current(self):
+        # twice the running ISU puts the 1 % crossing at 6.02 ms
+        f = self.figures(case("ramp_wave.txt"), isu_run=2e-7)
+        self.assertAlmostEqual(f["leave_vdd"], 2.709, places=9)
+
+    def test_core_that_never_leaves(self):
+        lines = case("ramp_wave.txt")
+        for t in (0.007, 0.01, 0.011, 0.0115, 0.012):
+            lines = self.edit(lines, t, 3, 0.0)
+        f = self.figures(lines)
+        self.assertIsNone(f["leave_vdd"])
+        self.assertAlmostEqual(f["pull_share"], 0.8, places=9)
+
+    def test_garbled_or_missing_input_fails(self):
+        lines = case("ramp_wave.txt")
+        bad = {
+            "empty": [],
+            "one point": lines[:1],
+            "short line": lines[:3] + [" ".join(lines[3].split()[:7])] + lines[4:],
+            "not a number": [lines[0].replace("0.000000e+00", "x", 1)] + lines[1:],
+            "time columns differ": lines[:4] + [lines[4].replace("7.000000e-03", "7.100000e-03", 2)] + lines[5:],
+            "time falls": lines[:4] + lines[5:6] + lines[4:5] + lines[6:],
+        }
+        for name, edited in bad.items():
+            with self.subTest(name):
+                with self.assertRaises(MeasureError):
+                    self.figures(edited)
+
+    def test_run_too_short_fails(self):
+        with self.assertRaises(MeasureError):
+            self.figures(case("ramp_wave.txt"), ramp_end=0.0115)
+
+    def test_unusable_running_values_fail(self):
+        for vref_run, isu_run in ((0.0, 1e-7), (1.2, 0.0), (-1.2, 1e-7)):
+            with self.subTest(vref_run=vref_run, isu_run=isu_run):
+                with self.assertRaises(MeasureError):
+                    self.figures(case("ramp_wave.txt"), vref_run=vref_run, isu_run=isu_run)
+
+    def test_core_leaving_without_supply_fails(self):
+        lines = self.edit(case("ramp_wave.txt"), 0.004, 3, 1e-7)
+        with self.assertRaises(MeasureError):
+            self.figures(lines)
+
+
 if __name__ == "__main__":
     unittest.main()
