@@ -3,12 +3,12 @@
 #-------------------------------------------------------------------------------
 
 CONFIG  := signoff/bowref.toml
-BENCHES := untrim trim tempco tempco_kit noise psrr loop loop_step line_load line_step idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch power_sequence serial_trim tport
+BENCHES := untrim trim tempco tempco_kit noise psrr loop loop_step line_load line_step idd startup zero mux tempco_notc zeroslope zeroslope_notc enpulse powerup startup_ramp zero_hold sat amp_ol startup_unit trim_ladder logic5_func ls_func tbuf_func tbuf_inject tbuf_loop vref_ceiling core_dvbe tport_flow model model_mismatch power_sequence serial_trim tport
 CORNERS := tt ss_cold ff_hot
 BENCH   ?= trim
 CORNER  ?= tt
 
-.PHONY: typical layout layout-png test sim table plots line-step-schematic trim logic5 check-args tempco-mc mismatch-corners crossings tport tport-flow model model-yield
+.PHONY: typical layout layout-png test sim table plots line-step-schematic trim logic5 check-args tempco-mc mismatch-corners crossings startup-ramps tport tport-flow model model-yield
 
 typical: layout
 	signoff sim $(CONFIG) trim --corner tt
@@ -44,7 +44,7 @@ check-args:
 sim: check-args layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-REVIEW_ROWS := tempco,phase_margin,phase_margin_design,gain_margin,line_step_peak,line_transient_peak,loop_step_overshoot,tbuf_phase_margin,tbuf_gain_margin,tbuf_error_vbe_mismatch,tbuf_error_topa_mismatch,tbuf_error_topb_mismatch,trimmed_error,trim_monotonic,trim_step,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,tempco_mismatch_kit,power_sequence,model_agreement,model_stack_ratio
+REVIEW_ROWS := tempco,phase_margin,phase_margin_design,gain_margin,line_step_peak,line_transient_peak,loop_step_overshoot,tbuf_phase_margin,tbuf_gain_margin,tbuf_error_vbe_mismatch,tbuf_error_topa_mismatch,tbuf_error_topb_mismatch,trimmed_error,trim_monotonic,trim_step,psrr,tree_resistance,test_mux,tbuf_charge_vbe,tbuf_charge_topa,tbuf_charge_topb,powerup_forced,reset_before_vdd,logic5_function,zero_state,zero_state_hold,startup_ramp_pull,startup_ramp_settle,startup_ramp_pull_105,startup_ramp_settle_105,startup_current,en_restart,en_off,startup_time,startup_overshoot,startup_release,noise,noise_contributions,noise_accounted,cascode_saturation,tbuf_current,tbuf_off_current,vref_ceiling,supply_current,amp_common_mode,amp_offset_sigma,untrimmed_high,untrimmed_low,untrimmed_sigma,tempco_mismatch,tempco_mismatch_kit,power_sequence,model_agreement,model_stack_ratio
 RUN_NAME ?= signoff run signoff/bowref.toml
 COMMIT   ?= $(shell git describe --always --dirty)
 
@@ -97,10 +97,17 @@ mismatch-corners: layout
 	  --run tempco_mismatch ff_hot every 50 ppm/C build/mmc-tempco-ff_hot/spec/values.csv "$(call MMC_TEMPCO,ff_hot)"
 
 CROSS_RUN := signoff run crossings/crossings.toml --only spec --out build/crossings
+RAMPS_RUN := signoff sim $(CONFIG) startup_ramp --at tramp=0.1,1.0 --out build/startup-ramps
 
 crossings: layout
 	$(CROSS_RUN) || true
 	python3 scripts/results_table.py build/crossings/spec/table.md doc/crossings.md "$(CROSS_RUN)"
+
+# the start-up rows' slow ramps, 20 minutes to over an hour a run (Design failures,
+# item 86); the run exits 1 when a row misses, and the table records it
+startup-ramps: layout
+	$(RAMPS_RUN) || true
+	python3 scripts/results_table.py build/startup-ramps/spec/table.md doc/startup_ramps.md "$(RAMPS_RUN)"
 
 model: check-args layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-$(CORNER)

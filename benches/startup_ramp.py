@@ -10,7 +10,7 @@ import os
 import cmdbench as cb
 import measure
 
-PULL = "v(xsu.pe)"
+PULL = "v(xsu.pg)"
 
 REFERENCE = f"""
 .include {cb.ROOT}/spice/bowref_ref.spice

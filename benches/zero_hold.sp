@@ -2,15 +2,16 @@ bowref zero_hold: the zero-current state held for 1 s with the start-up pulls cu
 *-------------------------------------------------------------------------------
 * zero_hold.sp  zero-current state over a long run, pulls cut
 *-------------------------------------------------------------------------------
-* The start-up block stays in, with its pull gate held at VSS, so every leakage
-* path of the macro is there. The reference has its own supply probe.
+* The start-up block stays in, with the gates of its G and GC pulls held at VSS, so
+* every leakage path of the macro is there. The reference has its own supply probe.
 .include $ROOT/spice/bowref_ref.spice
 VDD vdd 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 10u {vddl})
 VRS vdd vdd_ref 0
 XREF vdd_ref 0 vddl vdd_ref vdd_ref 0 0 0 0 0 0 0 0 0 0 0 0 run g gc isu en_b vref tout rstn bowref_ref
 XSU vdd 0 g gc isu en_b run bowref_startup
-VCUT xsu.pe 0 0
+VCUT xsu.pg 0 0
+VCUTC xsu.pe 0 0
 
 * loads
 CL vref 0 100p

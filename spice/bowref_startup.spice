@@ -2,8 +2,8 @@
 * bowref_startup.spice  self-bias start-up with current sense
 *-------------------------------------------------------------------------------
 * RD is xhigh_po like the core's ladder, so V(ISU) is a resistor-ratio PTAT voltage
-* near 4.4 V running at 27 C at every process corner. Once the core runs only the
-* weak stack MW draws current through MS (0.5 nA at 27 C, 17 nA at ff 125 C).
+* near 4.4 V running at 27 C at every process corner. Once the core runs the block
+* draws 0.6 nA at 27 C and 22 nA at ff 125 C, through MW and the leakage mirror.
 .subckt bowref_startup VDD VSS G GC ISU EN_B RUN
 
 *---- current sense ------------------------------------------------------------
@@ -29,6 +29,33 @@ XMW3 w3 w3 w2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 p
 XMW4 Y Y w3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms the detector
 XCY Y VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, Y starts high
 
+*---- leakage mirror -----------------------------------------------------------
+* Above about 100 C, on ramps slower than about 10 ms, the off leakage of MS
+* outweighs MW and the ramp through CY, and
+* that of the amplifier's sink XMN2 pulls G down until the core starts by itself.
+* XML is an off copy of both (W/L 5 against 2 and 20); its leakage comes back five
+* times that of MS into Y and four times that of XMN2 into G, and stays under 30 nA.
+XML  lk VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLD lk lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLY1 Y lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLY2 Y lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG1 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG2 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG3 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG4 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG5 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG6 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG7 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG8 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG9 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG10 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG11 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG12 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG13 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG14 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG15 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLG16 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 *---- logic --------------------------------------------------------------------
 XMI1P Yb Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Yb = not Y
 XMI1N Yb Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,8 +71,21 @@ XRU2 RUN EN_B ru1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XRN1 RUN Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN2 RUN EN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+*---- G pull gate, fading with ISU ----------------------------------------------
+* PG rises with PE, but after the release it falls only through XNF, whose gate is
+* ISU: over some 75 us while the current is still near the trip, within a microsecond
+* once the core runs, and not at all if the core falls back. A step release at part
+* current let G jump up by the pull's share of the second stage's current, and at
+* 125 C the core fell back to the zero-current state.
+XPG1 pg1 Yb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG2 PG EN_B pg1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNG1 PG EN_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off at once with EN
+XNG2 PG Yb ng2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNF ng2 ISU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1/19 of MS, 4 fF on ISU
+XCPG PG VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+
 *---- G and GC pulls, limited by L ---------------------------------------------
-XPG G PE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 13 uA, 0.2 V/us on G
+XPG G PG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 13 uA, 0.2 V/us on G
 XPC1 pc1 PE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 6 uA into 6 pF on GC
 XPC2 GC PE pc1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bowref_startup

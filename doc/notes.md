@@ -476,3 +476,45 @@ development bench is named).
     (items 6 and 7); the operating point had converged before by luck. Fix: those
     resistors take the linear body, as in every bench of the whole reference; the core
     bench's figures are set by its bias currents, not by these resistors' tc.
+
+## Start-up at the hot end
+
+83. **The start-up detector never armed on slow supply ramps at 105 to 125 C**
+    (startup_ramp at 4.5 V on commit 09ad1e6, before the mend: pull share 0 at tt,
+    ss_cold and ff_hot, 125 C, on a 30 ms ramp; with a 1 s ramp at ss_cold 105 C the
+    core started by itself at VDD 3.53 V and VREF peaked at 1.54 V). Cause: Y rose only through CY's share of
+    the ramp and the diode stack MW. With ISU at zero, the off leakage of MS (40 to
+    120 pA at 125 C) outweighed both on any ramp slower than about 10 ms, and Y sat near
+    1.26 V under Yb's threshold, so PE never rose. The benches ramped VDD in 10 us, or
+    up to 10 ms at the sign-off corners only. Fix: XML, an off copy of MS, and a PMOS
+    mirror that returns five times MS's leakage into Y; with ISU at zero, Y high is then
+    the detector's only DC state.
+84. **With the pulls cut, the core left the zero-current state by leakage at 125 C**
+    (zero_hold on commit 09ad1e6: 413, 422 and 540 uA at ss_cold, tt and ff_hot; the
+    reference without its start-up block started 70 to 210 ms after a 10 us ramp).
+    Cause: the off leakage of the amplifier's sink XMN2 (W/L 20) held G about 0.24 V
+    under VDD; the mirrors' leakage lifted TOPA above T, the first stage raised X and
+    turned XMP2 off, and G ran down. In a copy of the deck 1 nA from an ideal source into
+    G kept the zero-current state at ss_cold and ff_hot, 125 C, and 1 nA out of IBN did
+    not. Fix: the same leakage mirror returns four times XMN2's leakage into G (XML's
+    W/L is 5); it stays under 30 nA, and the loop takes it up once the core runs.
+85. **With VDD steady the pull let go at a quarter of the running current and the core
+    fell back** (startup_ramp, steady supply, on commit 09ad1e6: 81 % off at ss_cold
+    125 C, 77 % at 105 C). Cause: at 125 C MS trips at a quarter of the running current,
+    because its threshold falls while ISU rises. While the pull holds G, the second
+    stage's XMP2 carries the pull's 13 uA, and at a step release G rose by about
+    0.2 V; in weak inversion that cut the core current tenfold, and the second stage's
+    sink, a copy of IBN, went with it. Tried: G and GC faded at a 1/119 copy of IBN into
+    0.45 pF (the core started, but the pull held while the core ran offsets the
+    amplifier by 12 mV, and start-up at tt and -40 C took 157 us); 2 uA into IBN while
+    the pull is on (the detector tripped sooner and the core fell back); RC fades of the
+    pull's gate of 20 and 100 us (fell back) and 300 us (held, but no resistor of that
+    size fits). Fix: the G pull's gate PG falls after PE only through XNF, whose gate is
+    ISU: a slow fade while the current is still near the trip, and within a microsecond
+    once it runs; if the core falls back, PG stays up. GC's pull still ends with PE.
+86. **The slow ramps take 20 minutes to over an hour a run at ss_cold and ff_hot.**
+    Below about 3 V of VDD the test buffer needs some 30 Newton iterations a time point
+    at 125 C, whatever the tolerances (a copy of the deck with the core, amplifier, trim,
+    start-up and test buffer alone; without the buffer, 3). So the rows run the steady
+    supply and the 30 ms ramp, and `make startup-ramps` records the 100 ms and 1 s ramps
+    (doc/startup_ramps.md).
