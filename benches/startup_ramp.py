@@ -74,8 +74,9 @@ def main():
         case = RAMP.format(pull=PULL, tmax=max(tramp / 2000, 1e-6), tstop=tstop)
     else:
         case = STEADY.format(pull=PULL, tstop=tstop)
+    # a 1 s ramp takes hours at ss_cold and ff_hot, 125 C (Design failures, item 86)
     cb.run(f"bowref startup_ramp: supply ramp of {tramp:g} s", (REFERENCE + case).splitlines(),
-           folder="ramp")
+           folder="ramp", timeout=int(3000 + 18000 * tramp))
 
     try:
         rows = measure.records(log, ["vref_v", "isu_a"], lead="ramp_running")

@@ -9,7 +9,8 @@ The plan of bowref was reviewed twice before and during its first build: the fin
 R1 to R10 came from a reading of the plan, R11 to R17 from a reading of the first
 build, C1 and C2 from a second reading of the plan, R18 to R24 from a reading of
 the signed-off build and of the plan's next steps (drawn blocks, the macro, modes), and
-R25 to R28 and R31 from a reading of the drawn amplifier and trim. Each finding is entered once
+R25 to R28 and R31 from a reading of the drawn amplifier and trim, and C3 from runs of slow
+supply ramps at the hot end. Each finding is entered once
 below with its failing case, its severity, the fix (or the reason for none) and the row
 or run of this project that covers it. Rows are those of signoff/bowref.toml and
 signoff/core.toml (the specification's rows come from signoff/bowref.limits.toml).
@@ -289,6 +290,12 @@ the function, medium where it breaks an own row or a margin, low otherwise.
        in the supply row.
      - tbuf_inject (all twelve selection changes, BEN edges among them); tbuf_loop
        (tbuf_off_current, at most 2.5 uA); idd (supply_current).
+   * - C3
+     - At 105 to 125 C the start-up never armed on slow ramps, and leakage started
+       the core.
+     - high
+     - A leakage mirror arms Y and holds G up, and the G pull fades with ISU.
+     - startup_ramp, zero_hold, make startup-ramps.
 
 3. Figures
 ==========

@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 * RD is xhigh_po like the core's ladder, so V(ISU) is a resistor-ratio PTAT voltage
 * near 4.4 V running at 27 C at every process corner. Once the core runs the block
-* draws 0.6 nA at 27 C and 22 nA at ff 125 C, through MW and the leakage mirror.
+* draws 0.6 nA at 27 C and 22 nA at ff 125 C, through MW and the leakage keepers.
 .subckt bowref_startup VDD VSS G GC ISU EN_B RUN
 
 *---- current sense ------------------------------------------------------------
@@ -29,32 +29,18 @@ XMW3 w3 w3 w2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 p
 XMW4 Y Y w3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ re-arms the detector
 XCY Y VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, Y starts high
 
-*---- leakage mirror -----------------------------------------------------------
+*---- leakage keepers -----------------------------------------------------------
 * Above about 100 C, on ramps slower than about 10 ms, the off leakage of MS
-* outweighs MW and the ramp through CY, and
-* that of the amplifier's sink XMN2 pulls G down until the core starts by itself.
-* XML is an off copy of both (W/L 5 against 2 and 20); its leakage comes back five
-* times that of MS into Y and four times that of XMN2 into G, and stays under 30 nA.
-XML  lk VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLD lk lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLY1 Y lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLY2 Y lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG1 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG2 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG3 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG4 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG5 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG6 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG7 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG8 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG9 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG10 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG11 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG12 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG13 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG14 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG15 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLG16 G lk VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* outweighs MW and the ramp through CY, and that of the amplifier's sink XMN2 pulls G
+* down until the core starts by itself. XKY and XKG are off NMOS from VDD, gate and
+* body on their source in isolated p-wells, so they leak as MS and XMN2 do, ten and
+* four times over. A PMOS mirror of an off copy did the same, but its diode node,
+* set by leakage alone, broke gmin stepping in the AC benches' operating point.
+XKY VDD Y Y Y sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 x MS
+XKG1 VDD G G G sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 x XMN2
+XKG2 VDD G G G sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XKG3 VDD G G G sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XKG4 VDD G G G sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 *---- logic --------------------------------------------------------------------
 XMI1P Yb Y VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Yb = not Y

@@ -61,7 +61,8 @@ judged by. The error amplifier's loop is measured at G by double injection
                          TOPB ┤ stack B         │     QCE ── QC (4 pnp)
                          (64 pnp)               │
                 TOPA ──────────────── bowref_amp ── G (two-stage Miller; headroom clamps)
-       bowref_startup: senses ISU only; limited pull on G and GC; gives RUN
+       bowref_startup: senses ISU only; limited pulls on G and GC, the G pull fading
+            with ISU; a leakage mirror arms it and holds G at VDD while off; gives RUN
        EN, TRIM[4:0], RUN, C[7:0] ─ bowref_logic5 (READY = RUN & EN & VDDL-good,
             delay and Schmitt trigger, OVR/SEL forced off until READYD = READY + delay,
             tap-tree drivers, RSTN_L from READYD)
@@ -181,8 +182,8 @@ naming the valid ones). Longer runs, outside CI, record their results in doc/:
 `make model-yield` (the model's 10,000-draw Monte Carlo, trim search and tester
 procedure), `make tempco-mc` (the trimmed tempco over 50 mismatch samples at tt),
 `make mismatch-corners` (the untrimmed error and the trimmed tempco over mismatch at
-ss_cold and ff_hot) and `make crossings` (each block's short benches at the corner
-crossings). `make line-step-schematic` runs the line-step bench on the schematics,
+ss_cold and ff_hot), `make crossings` (each block's short benches at the corner
+crossings) and `make startup-ramps` (the start-up rows' 100 ms and 1 s supply ramps). `make line-step-schematic` runs the line-step bench on the schematics,
 for the datasheet's curve beside the extracted one (`make plots`). `make model CORNER=tt`, `make tport` and `make tport-flow` run the model,
 the test port's Icarus benches and its flow alone.
 
@@ -226,6 +227,6 @@ the test port's Icarus benches and its flow alone.
 - doc/datasheet.md: the datasheet; doc/plots/ and the layout pictures
   doc/bowref_core_layout.png, doc/bowref_amp_layout.png, doc/bowref_trim_layout.png. doc/design_review.rst: the review table. doc/notes.md: design failures
   met, with cause and fix. doc/crossings.md, doc/tempco_mismatch.md, doc/mismatch_corners.md,
-  doc/model_yield.md: recorded
+  doc/model_yield.md, doc/startup_ramps.md: recorded
   runs, each written by the script named in its first lines.
 - signoff/pending: the one list of what is not met or not built yet.

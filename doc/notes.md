@@ -486,9 +486,9 @@ development bench is named).
     the ramp and the diode stack MW. With ISU at zero, the off leakage of MS (40 to
     120 pA at 125 C) outweighed both on any ramp slower than about 10 ms, and Y sat near
     1.26 V under Yb's threshold, so PE never rose. The benches ramped VDD in 10 us, or
-    up to 10 ms at the sign-off corners only. Fix: XML, an off copy of MS, and a PMOS
-    mirror that returns five times MS's leakage into Y; with ISU at zero, Y high is then
-    the detector's only DC state.
+    up to 10 ms at the sign-off corners only. Fix: XKY, an off NMOS from VDD into Y
+    with its gate and body on Y in an isolated p-well, leaks as MS does, ten times
+    over; with ISU at zero, Y high is then the detector's only DC state.
 84. **With the pulls cut, the core left the zero-current state by leakage at 125 C**
     (zero_hold on commit 09ad1e6: 413, 422 and 540 uA at ss_cold, tt and ff_hot; the
     reference without its start-up block started 70 to 210 ms after a 10 us ramp).
@@ -496,8 +496,8 @@ development bench is named).
     under VDD; the mirrors' leakage lifted TOPA above T, the first stage raised X and
     turned XMP2 off, and G ran down. In a copy of the deck 1 nA from an ideal source into
     G kept the zero-current state at ss_cold and ff_hot, 125 C, and 1 nA out of IBN did
-    not. Fix: the same leakage mirror returns four times XMN2's leakage into G (XML's
-    W/L is 5); it stays under 30 nA, and the loop takes it up once the core runs.
+    not. Fix: four such off NMOS into G (XKG) leak four times what XMN2 does; the loop
+    takes their few nA up once the core runs.
 85. **With VDD steady the pull let go at a quarter of the running current and the core
     fell back** (startup_ramp, steady supply, on commit 09ad1e6: 81 % off at ss_cold
     125 C, 77 % at 105 C). Cause: at 125 C MS trips at a quarter of the running current,
@@ -518,3 +518,14 @@ development bench is named).
     start-up and test buffer alone; without the buffer, 3). So the rows run the steady
     supply and the 30 ms ramp, and `make startup-ramps` records the 100 ms and 1 s ramps
     (doc/startup_ramps.md).
+87. **The first leakage keeper broke the AC benches' operating point** (clean-clone
+    .ci/run of 4a03c54: phase margin -35.5 deg at tt, noise 156 uVrms at ss_cold).
+    Cause: it was a PMOS mirror of an off NMOS, returning sixteen times its leakage into
+    G and twice into Y. The mirror's diode node carried leakage alone, so gmin stepping
+    drove it and the mirror multiplied that current; gmin and source stepping failed,
+    and ngspice's transient operating point stopped at VREF 1.05 V (tt) and 1.01 V
+    (ss_cold), which the noise bench's check (1.0 to 1.4 V) let through. With a gain of
+    one into G it still failed at ss_cold. Fix: the keepers are off NMOS from VDD with
+    gate and body on the node they hold (XKY, XKG), so no node of the block is set by
+    leakage alone; the operating point now converges at the first gmin stepping at the
+    three corners (a copy of the AC path's deck).
